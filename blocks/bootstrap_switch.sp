@@ -1,0 +1,108 @@
+* ----------------------------------------------------------------------------
+* bootstrap_switch.sp   bootstrapped NMOS sampling switch
+* ----------------------------------------------------------------------------
+* The NMOS devices on the boosted gate sit in one isolated p-well (well). It
+* follows the bottom plate while tracking and VSS otherwise, so no gate-to-bulk
+* pair sees more than VDDA. In power-down both capacitor plates rest at VDDA.
+
+.subckt bootstrap_switch VDDA VSS TRACK PD VIN VOUT
+
+* ---------------------------------------------------------------- phases ----
+* The switch opens on early and closes two inverters after it. The bottom-plate
+* pull-down is released on late, two slow inverters further on, once the gate
+* is up, and comes on again with early, together with the gate discharge.
+
+XPI1 trackb TRACK VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNI1 trackb TRACK VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* logic devices: minimum drive, edges of about 50 ps suffice
+
+* early = TRACK and not PD
+XPE1 early1 trackb VDDA   VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPE2 early  PD     early1 VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* series pair doubled
+XNE1 early  trackb VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNE2 early  PD     VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* delay chain
+XPD1 delay1 early  VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XND1 delay1 early  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XPD2 delay2 delay1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XND2 delay2 delay1 VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* stiffer: delay2 also drives the hold gate
+XPD3 delay3 delay2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XND3 delay3 delay2 VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XMCD VDDA delay3 VDDA VDDA sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* gate capacitor of about 35 fF on a weak stage, without bias in power-down: the gate settles before the
+* bottom plate is released, and the node is too heavy to be kicked
+XPD4 late   delay3 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XND4 late   delay3 VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* full drive on late, which the charge gate kicks
+
+* hold = not (early and delay2)
+XPH1 hold  early  VDDA  VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPH2 hold  delay2 VDDA  VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNH1 hold  delay2 hold1 VSS  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNH2 hold1 early  VSS   VSS  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* wide pull-down: hold drives the gate discharge. The later input is on top,
+* so the inner node is never left low when that input falls
+
+XPT1 tracking hold VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNT1 tracking hold VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* charge = not ((late and early) or PD): released on late, set again on early
+XPC1 charge1 PD    VDDA    VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPC2 charge  late  charge1 VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPC3 charge  early charge1 VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNC1 charge  late  charge2 VSS  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XNC2 charge2 early VSS     VSS  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XNC3 charge  PD    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+
+XPP1 pdb PD VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNP1 pdb PD VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+
+* ------------------------------------------------------- boost capacitor ----
+XCB top bottom cap_cmim w=10u l=10u
+* about 150 fF, ten times the gate node, so the boost is 0.93 VDDA
+
+* charging: gate low in hold and power-down
+XMCP top gate VDDA top sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* n-well on top, which is the highest node while tracking; 2 um recharges in 1 ns
+
+XMBN bottom charge VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 1 um: bottom plate to ground in well under 1 ns
+
+XMBP bottom pdb VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* power-down only: empties the capacitor, speed irrelevant
+
+* ------------------------------------------------------------ gate drive ----
+* pgate is VDDA in hold and follows the bottom plate while tracking
+XMS gate pgate top top sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 2 um: gate node up in about 0.2 ns
+
+XMZP pgate tracking VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMZ1 pgate tracking bottom well sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* starts tracking, fades out above VDDA minus a threshold
+XMZ2 pgate gate  bottom well sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* keeps pgate on the bottom plate over the whole input range
+
+* discharge, cascoded so no device sees VIN plus VDDA
+XMD1 gate    VDDA cascode well sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMD2 cascode hold VSS     VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 1 um each: gate below threshold about 50 ps after hold rises
+XMKP cascode hold VDDA    VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* holds the cascode source at VDDA while tracking
+
+* ------------------------------------------------------------------ well ----
+XMW1 well gate bottom well sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMW2 well hold VSS VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* small: only the well junctions to move
+
+* --------------------------------------------------------------- switches ----
+XMIN bottom gate VIN well sg13_lv_nmos w=0.15u l=1.5u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+* weak on purpose (about 50 kohm): the bottom plate and gate then rise no
+* faster than VOUT, which keeps the gate within VDDA of VOUT as tracking starts
+
+XM1 VOUT gate VIN well sg13_lv_nmos w=3u l=0.13u ng=2 as=0.51p ad=0.51p ps=4.36u pd=4.36u
+* 3 um: tau about 0.6 ns at ss_cold with 50 ohm on 1.2 pF
+
+.ends bootstrap_switch

@@ -1,0 +1,117 @@
+=====================================
+descentsar design review record
+=====================================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who took no part in it
+and worked concrete cases through it by reading. Each finding below names the
+case that fails, its severity, the fix taken into the design, and the test or
+run of this project that covers it. Findings DR-1 to DR-7 come from the
+review of the architecture plan. R2-1 and R2-2 come from a second reading of
+the plan against the specification, in which nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR-1
+     - The PMOS StrongARM pulls both outputs low in reset. A NAND SR latch
+       then drives both of its outputs high for the whole reset half, just
+       when sar_ctrl registers the decision, so every frame gives one code.
+     - high
+     - A NOR SR latch follows the StrongARM. CMPCLK high means evaluate,
+       through one inverter inside the comparator.
+     - Bench cmp_offset prints reset_equal, the count of reset phases in
+       which OUTP equals OUTN, held to 0 by row cmp_reset_equal at every
+       corner. Row convert_tt on the whole converter.
+   * - DR-2
+     - sar_ctrl had no reset and PD stopped its clock. With PD high from time
+       zero every register stayed unknown, the bridges put mid-rail levels on
+       the drivers, and no frame started after release.
+     - high
+     - PD resets every register of sar_ctrl asynchronously and sets the
+       release synchroniser. Benches start in power-down.
+     - tests/test_cosim.py holds PD high from time zero and requires every
+       output at 0 V, then the first VALID 550 to 700 ns after release.
+       Bench adc_wake starts in power-down (rows pd_current, wake_time).
+       The Icarus reset test of row logic_reset is not built yet and is on
+       the pending list.
+   * - DR-3
+     - VALID rose only when DOUT changed, so a DC input lost every sample
+       after the first, and the first code after wake-up could go unmarked.
+     - medium
+     - VALID is high for one cycle in cycle 15 of every frame.
+     - tests/test_cosim.py counts one VALID per frame. The adc_dc post
+       script fails unless it reads exactly one VALID pulse per frame of the
+       DC set. adc_wake times the first VALID after release.
+   * - DR-4
+     - A jump's settling error lands in the next decision, and the 76 and 40
+       jumps have no tolerance there. With the 209 jump settled only to
+       8 LSB, the 76 jump is 2.9 LSB short and a level near 0.675 V converts
+       up to 3 LSB wrong.
+     - medium
+     - Settling targets per jump (9 and 4 LSB for the first two, 0.25 LSB for
+       the rest, VREF included). Drivers are sized for an equal time
+       constant of about 0.1 ns at the typical corner.
+     - adc_dc converts levels 4 LSB to either side of the decision-4
+       thresholds. The sar_core settling run at ss_cold and at the slow,
+       hot, low-supply crossing is not run yet and is on the pending list.
+   * - DR-5
+     - The model took alpha from cdac runs, which miss the switch junction,
+       the comparator input and the wire loads on the top plate. An 11 fF
+       gap moves the end codes by 5 LSB against a 2 LSB agreement limit.
+     - medium
+     - The model measures its steps and alpha on sar_core in hold with every
+       top-plate load, and alpha must match within 0.4%.
+     - Row model_agreement at every corner, once the model exists. The model
+       is not built yet, and the row is on the pending list.
+   * - DR-6
+     - A 1.14 um square MIM unit has 1.2996 um2 and breaks MIM.f (1.30 um2
+       at least), so every unit would fail DRC.
+     - high
+     - Units are 1.15 um square (1.3225 um2, about 2.2 fF).
+     - blocks/cdac.py types out 1.15 um units. The cdac DRC of
+       signoff/cdac.toml and the layout script's own unit check wait for the
+       drawn array and are on the pending list.
+   * - DR-7
+     - A fault aimed at a sampled row reruns 30 model runs, and whole
+       converter runs take minutes each, which puts CI past its aim of
+       30 minutes.
+     - medium
+     - Faults aim at rows without samples. One adc_dc run is timed at
+       ss_cold.
+     - .ci/run prints the time of each configuration. The README records the
+       adc_dc run time at tt and ss_cold.
+   * - R2-1
+     - The DC levels at 138 and 432 LSB are the decision-4 thresholds for
+       alpha of 1. At alpha of 0.97 the thresholds move to 134 and 419 LSB,
+       so the levels lie 4 and 13 LSB on the safe side, and a DAC settling
+       with 5.7 ns in place of 2.5 ns passes every row with errors of up to
+       4.8 LSB.
+     - medium
+     - The DC set places levels 4 LSB to either side of 138 and 432 times
+       the alpha of sar_core at the typical corner (benches/dc_levels.py).
+       Thresholds from each corner's own alpha need the model's measurement
+       of alpha.
+     - adc_dc at every corner. Per-corner placement is on the pending list
+       until the model measures alpha.
+   * - R2-2
+     - The model samples the input ideally and the transistor benches
+       convert DC levels only, so nothing exercises the bootstrapped switch
+       on a moving input. A boost that sags by 30% at the signal peaks
+       gives a third harmonic of 1.1 LSB at 0.98 MHz, twice the whole
+       distortion allowance, and every row still passes.
+     - medium
+     - The model's sampler must take the held error of the switch pair,
+       fitted against level and slope from a transistor run of the pair
+       with its DAC load on a 0.98 MHz full-scale sine at each corner.
+     - Not built yet: the sine run of the switch pair and the model are on
+       the pending list. Bench switch_track holds the DC part of the held
+       error (row switch_track_error).
