@@ -31,7 +31,7 @@ test: all
 
 # The DC set at the typical corner, one run
 dc: all
-	$(SIGNOFF) sim $(CONFIG) adc_dc --corner tt --out build/dc
+	$(SIGNOFF) sim $(CONFIG) adc_dc --corner tt --samples 0 --out build/dc
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

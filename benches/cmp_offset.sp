@@ -63,8 +63,10 @@ let equal     = 0
 * ----------------------------------------------------------------------------
 * Offset search
 * ----------------------------------------------------------------------------
-* Twelve halving steps from 51.2 mV leave 12.5 uV of uncertainty. Each step is
-* one short transient that resets and then evaluates once.
+* Twelve halving steps over +-51.2 mV leave 12.5 uV of uncertainty. Each step
+* is one short transient that resets and then evaluates once. Every transient
+* caps its step at 50 ps, because without it gear stopped with 'timestep too
+* small' at a clock edge of the clocked run.
 let icm = 0
 repeat 2
   let cm = cmlist[icm]
@@ -105,7 +107,8 @@ end
 * ----------------------------------------------------------------------------
 * The square wave flips the 0.16 mV input at every falling clock edge, so the
 * outputs toggle from decision 2 on. Decision 1 follows an unknown latch state
-* and is not timed, but its reset phase is counted.
+* and is not timed, but its reset phase is counted. A reset phase counts as
+* equal when |OUTP - OUTN| falls below VDDA/2 anywhere in it.
 let half = vsupply / 2
 let icm = 0
 repeat 2

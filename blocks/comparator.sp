@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* comparator.sp   PMOS StrongARM latch with NOR SR latch
+* comparator.sp   PMOS-input dynamic latch with NOR SR latch
 * ----------------------------------------------------------------------------
 * Diffusion: as = ad = w * 0.34u, ps = pd = 2 * (w + 0.34u) for ng = 1.
 
@@ -8,8 +8,8 @@
 * ----------------------------------------------------------------------------
 * Clock inverter
 * ----------------------------------------------------------------------------
-XMCKP CLKB CLK VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ drives tail and both resets in about 100 ps
-XMCKN CLKB CLK VSS  VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ half of the PMOS, equal edges
+XMCKP  CLKB  CLK   VDDA  VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ drives the resets and the DONE clear in about 100 ps
+XMCKN  CLKB  CLK   VSS   VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ half of the PMOS, equal edges
 
 * ----------------------------------------------------------------------------
 * Tail cut-off
@@ -18,81 +18,82 @@ XMCKN CLKB CLK VSS  VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 * the tail node, so the tail current would flow for the rest of the evaluate
 * phase. DONE is set by the first buffer that switches and cleared by CLKB,
 * and the tail gate is NAND(CLK, DONEB), so the tail stays off until reset.
-XMDS1 DONE  SPB   VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ sets DONE over the weak hold NMOS
-XMDS2 DONE  SNB   VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ see XMDS1
-XMDR  DONE  CLKB  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ clears DONE in reset
-XMDIP DONEB DONE  VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ DONE to DONEB
-XMDIN DONEB DONE  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ see XMDIP
-XMDHP DONE  DONEB VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak hold, long to be overridden
-XMDHN DONE  DONEB VSS  VSS  sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ see XMDHP
-XMGP1 TG    CLK   VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ light, the tail gate is small
-XMGP2 TG    DONEB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ see XMGP1
-XMGN1 TG    CLK   TGA  VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ series pair, turns the tail on within 100 ps
-XMGN2 TGA   DONEB VSS  VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ see XMGN1
+XMDS1  DONE  SPB   VDDA  VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ sets DONE over the weak hold NMOS
+XMDS2  DONE  SNB   VDDA  VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ see XMDS1
+XMDR   DONE  CLKB  VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ clears DONE in reset
+XMDIP  DONEB DONE  VDDA  VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ DONE to DONEB
+XMDIN  DONEB DONE  VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ see XMDIP
+XMDHP  DONE  DONEB VDDA  VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak hold, long to be overridden
+XMDHN  DONE  DONEB VSS   VSS  sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ see XMDHP
+XMGP1  TG    CLK   VDDA  VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ light, the tail gate is small
+XMGP2  TG    DONEB VDDA  VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ see XMGP1
+XMGN1  TG    CLK   TGA   VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ series pair, turns the tail on within 100 ps
+XMGN2  TGA   DONEB VSS   VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ see XMGN1
 
 * ----------------------------------------------------------------------------
 * Tail
 * ----------------------------------------------------------------------------
-XMT   TAIL TG   VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ narrow, so the pair runs at low overdrive at 0 V common mode
+XMT    TAIL  TG    VDDA  VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ narrow, so the pair runs at low overdrive at 0 V common mode
 
 * ----------------------------------------------------------------------------
 * Input pair
 * ----------------------------------------------------------------------------
-* The pair drains straight onto the latch nodes. A cross PMOS stage between
-* them, as in the usual StrongARM, turns on only when the drains pass about
-* 0.5 V, where the pair is already in triode at 0 V common mode. Its mismatch
-* then reached the input almost unattenuated (offset drift over 10 mV).
-* Four instances a side average the absolute length spread of the kit.
-XMIP1 SN INP TAIL VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ 8u x 0.8u a side, beta error and noise
-XMIP2 SN INP TAIL VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ see XMIP1
-XMIP3 SN INP TAIL VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ see XMIP1
-XMIP4 SN INP TAIL VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ see XMIP1
-XMIN1 SP INN TAIL VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ see XMIP1
-XMIN2 SP INN TAIL VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ see XMIP1
-XMIN3 SP INN TAIL VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ see XMIP1
-XMIN4 SP INN TAIL VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ see XMIP1
+* The pair drains straight onto the latch nodes. The cross PMOS stage of a full
+* StrongARM turns on only when the drains pass about 0.5 V, where the pair is
+* already in triode at 0 V common mode, and its mismatch then reached the
+* input almost unattenuated (over 10 mV of offset drift). Four instances a
+* side average the kit's absolute length spread.
+XMIP1  SN    INP   TAIL  VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ 8u x 0.8u a side, beta error and noise
+XMIP2  SN    INP   TAIL  VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ see XMIP1
+XMIP3  SN    INP   TAIL  VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ see XMIP1
+XMIP4  SN    INP   TAIL  VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ see XMIP1
+XMIN1  SP    INN   TAIL  VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ see XMIP1
+XMIN2  SP    INN   TAIL  VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ see XMIP1
+XMIN3  SP    INN   TAIL  VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ see XMIP1
+XMIN4  SP    INN   TAIL  VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ see XMIP1
 
 * ----------------------------------------------------------------------------
 * Latch
 * ----------------------------------------------------------------------------
-XMLN1 SP SN VSS VSS sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u          $ 3 um2 a side, Vt error divided by the pair gain
-XMLN2 SP SN VSS VSS sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u          $ see XMLN1
-XMLN3 SN SP VSS VSS sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u          $ see XMLN1
-XMLN4 SN SP VSS VSS sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u          $ see XMLN1
+XMLN1  SP    SN    VSS   VSS  sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ 3 um2 a side, Vt error divided by the pair gain
+XMLN2  SP    SN    VSS   VSS  sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ see XMLN1
+XMLN3  SN    SP    VSS   VSS  sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ see XMLN1
+XMLN4  SN    SP    VSS   VSS  sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ see XMLN1
 
 * ----------------------------------------------------------------------------
 * Reset
 * ----------------------------------------------------------------------------
-XMRSP SP CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ clears SP well within the reset half cycle
-XMRSN SN CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ see XMRSP
+XMRSP  SP    CLKB  VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ clears SP well within the reset half cycle
+XMRSN  SN    CLKB  VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ see XMRSP
 
 * ----------------------------------------------------------------------------
 * Buffers
 * ----------------------------------------------------------------------------
-* The NOR gates load SP and SN by a different charge in each latch state, which
-* showed as tens of mV of offset that followed the last decision. Equal
-* inverters isolate the latch nodes.
-XMB1PN SPB SP  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small load on the latch node
-XMB1PP SPB SP  VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ see XMB1PN
-XMB2PN SPD SPB VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ drives one NOR input
-XMB2PP SPD SPB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ see XMB2PN
-XMB1NN SNB SN  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ see XMB1PN
-XMB1NP SNB SN  VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ see XMB1PN
-XMB2NN SND SNB VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ see XMB2PN
-XMB2NP SND SNB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ see XMB2PN
+* Fed straight from SP and SN, the NOR gates loaded them by a different charge
+* in each latch state, which gave tens of mV of offset that followed the last
+* decision. Equal inverters isolate the latch nodes.
+XMB1PN SPB   SP    VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small load on the latch node
+XMB1PP SPB   SP    VDDA  VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ see XMB1PN
+XMB2PN SPD   SPB   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives one NOR input
+XMB2PP SPD   SPB   VDDA  VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ see XMB2PN
+XMB1NN SNB   SN    VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ see XMB1PN
+XMB1NP SNB   SN    VDDA  VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ see XMB1PN
+XMB2NN SND   SNB   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ see XMB2PN
+XMB2NP SND   SNB   VDDA  VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ see XMB2PN
 
 * ----------------------------------------------------------------------------
 * NOR SR latch
 * ----------------------------------------------------------------------------
 * SP rising sets OUTP. Both latch inputs rest low in reset, so the outputs
 * hold the decision and stay complementary.
-XMOPA OUTP SND   VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ small, equal rise and fall with the PMOS pair
-XMOPB OUTP OUTN VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ see XMOPA
-XMOPC OPM  OUTN VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ series pair, twice the NMOS
-XMOPD OUTP SND   OPM  VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ see XMOPC
-XMONA OUTN SPD   VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ see XMOPA
-XMONB OUTN OUTP VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ see XMOPA
-XMONC ONM  OUTP VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ see XMOPC
-XMOND OUTN SPD   ONM  VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ see XMOPC
+XMOPA  OUTP  SND   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, equal rise and fall with the PMOS pair
+XMOPB  OUTP  OUTN  VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ see XMOPA
+XMOPC  OPM   OUTN  VDDA  VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ series pair, twice the NMOS
+XMOPD  OUTP  SND   OPM   VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ see XMOPC
+XMONA  OUTN  SPD   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ see XMOPA
+XMONB  OUTN  OUTP  VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ see XMOPA
+XMONC  ONM   OUTP  VDDA  VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ see XMOPC
+XMOND  OUTN  SPD   ONM   VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ see XMOPC
 
 .ends comparator
+

@@ -10,7 +10,10 @@ and worked concrete cases through it by reading. Each finding below names the
 case that fails, its severity, the fix taken into the design, and the test or
 run of this project that covers it. Findings DR-1 to DR-7 come from the
 review of the architecture plan. R2-1 and R2-2 come from a second reading of
-the plan against the specification, in which nothing was simulated.
+the plan against the specification, in which nothing was simulated. R3-1
+comes from the review of the comparator as built, which leaves out the
+cross-coupled PMOS stage of the StrongARM (design note 4.1); that review
+worked its cases in ngspice on the comparator alone.
 
 .. list-table::
    :header-rows: 1
@@ -60,9 +63,14 @@ the plan against the specification, in which nothing was simulated.
      - Settling targets per jump (9 and 4 LSB for the first two, 0.25 LSB for
        the rest, VREF included). Drivers are sized for an equal time
        constant of about 0.1 ns at the typical corner.
-     - adc_dc converts levels 4 LSB to either side of the decision-4
-       thresholds. The sar_core settling run at ss_cold and at the slow,
-       hot, low-supply crossing is not run yet and is on the pending list.
+     - Bench dac_settle times the 209-unit jump through its interface cell,
+       with VREF's source, to 0.25 LSB (row dac_settle_time, at most one
+       half cycle, at every corner): 1.18 ns at ss_cold, and 1.14 ns at the
+       slow, 85 C, 1.14 V crossing in a run outside CI
+       (`signoff sim signoff/descentsar.toml dac_settle --corner ss_cold
+       --at temp=85`). adc_dc converts levels 4 LSB to either side of the
+       decision-4 thresholds. The settling run on the whole sar_core is on
+       the pending list.
    * - DR-5
      - The model took alpha from cdac runs, which miss the switch junction,
        the comparator input and the wire loads on the top plate. An 11 fF
@@ -100,8 +108,11 @@ the plan against the specification, in which nothing was simulated.
        the alpha of sar_core at the typical corner (benches/dc_levels.py).
        Thresholds from each corner's own alpha need the model's measurement
        of alpha.
-     - adc_dc at every corner. Per-corner placement is on the pending list
-       until the model measures alpha.
+     - adc_dc at every corner and dac_settle_time. The gain errors of the
+       adc_dc runs give alpha of 0.973 at ss_cold and 0.965 at ff_hot, which
+       move the thresholds by at most 1.7 LSB, inside the 4 LSB placement.
+       Per-corner placement is on the pending list until the model measures
+       alpha.
    * - R2-2
      - The model samples the input ideally and the transistor benches
        convert DC levels only, so nothing exercises the bootstrapped switch
@@ -115,3 +126,15 @@ the plan against the specification, in which nothing was simulated.
      - Not built yet: the sine run of the switch pair and the model are on
        the pending list. Bench switch_track holds the DC part of the held
        error (row switch_track_error).
+   * - R3-1
+     - After the tail is cut off at a late decision (common mode near 0 V),
+       the winning latch node drains through the losing side's input device
+       and settles near the switching point of its first buffer, so both
+       buffers conduct for the rest of the evaluate half: 52 fJ of 421 fJ at
+       tt and 112 fJ of 611 fJ at ff_hot. The held decision is not affected.
+     - low
+     - A weak long-channel PMOS keeper on each latch node, gated by the
+       buffered node of its own side, so that it turns on only after that
+       side has switched. Not applied yet.
+     - Bench cmp_offset prints energy_pj. The keeper and the comparator
+       topology are on the pending list.
