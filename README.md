@@ -39,11 +39,11 @@ unit dummy, 512 units a side, and the decision weights are 418, 294, 152, 80,
 ## 2. Results
 
 The table gives the figures of the whole converter on transistors (schematic,
-with estimated wire loads) and of the block benches. Every figure
-below comes from one whole `signoff run signoff/descentsar.toml` at the three
-locked corners (tt: 1.2 V, 27 C; ss_cold: 1.14 V, -40 C; ff_hot: 1.26 V,
-85 C) with five fixed-seed mismatch samples of the DC set and twenty of the
-comparator, on the schematics.
+with estimated wire loads) and of the block benches. Every figure comes from
+the whole `signoff run signoff/descentsar.toml` that `.ci/run` makes in a
+clean clone, at the three locked corners (tt: 1.2 V, 27 C; ss_cold: 1.14 V,
+-40 C; ff_hot: 1.26 V, 85 C), with five fixed-seed mismatch samples of the DC
+set and twenty of the comparator.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -56,19 +56,16 @@ comparator, on the schematics.
 | wake_one_period (stretch) | at most 500 ns | 595 ns | every corner | missed |
 | cmp_offset_cm, offset change from 0.4 V to 0 V common mode | at most 1.2 mV | 1.05 mV | ff_hot seed 19 | met |
 | cmp_reset_equal, reset phases with OUTP equal to OUTN | 0 | 0 | every corner | met |
-| dac_settle_time, largest jump to 0.25 LSB, VREF included | at most 15.6 ns | 1.18 ns | ss_cold (run alone) | met |
+| dac_settle_time, largest jump to 0.25 LSB, VREF included | at most 15.6 ns | 1.18 ns | ss_cold | met |
 | switch_track_error, held differential error of the switch pair | at most 0.8 mV | 0.06 mV | ff_hot | met |
 | switch_overstress, largest voltage across two device terminals | at most 1 VDDA | 1.18 VDDA | ss_cold | missed, pending |
 | offset (untrimmed, reported) | none | 0 LSB | tt (-1.5 to 3.5 LSB over seeds) | reported |
 | gain_error (untrimmed, reported) | none | 3.2 % | tt (2.8 % at ss_cold, 3.6 % at ff_hot) | reported |
 
 The gain error is the top-plate attenuation alpha (about 0.969 at tt), which
-is untrimmed. The rows of the model, the logic bench and the flow are not
-measured, because those parts are not built yet.
-
-Rows not met and parts not built yet are listed in signoff/pending, which CI
-prints. The model, the drawn DAC array, the logic bench and the flow do not
-exist yet.
+is untrimmed. The model, the drawn DAC array, the logic bench and the flow do
+not exist yet, so their rows are not measured. Every row not met and every
+part not built yet is listed in signoff/pending, which CI prints.
 
 ## 3. Set-up
 
@@ -88,7 +85,7 @@ Run the tests:
     make test
 
 `make signoff` runs every bench at every corner, and `bash .ci/run` does
-all of it from a clean clone as CI does. pytest and NumPy come from PyPI.
+all of it from a clean clone as CI does. pytest comes from PyPI.
 
 ## 4. Benchmark
 
@@ -106,3 +103,4 @@ two benches halves the wall time of a corner where cores are free, and a
 corner netlist with one capacitor per weight in place of the 512 units
 (mismatch samples keep the units) removes about a thousand nodes.
 adc_wake takes about 150 s, cmp_offset 12 s and switch_track 18 s a run.
+The whole `.ci/run` took 13 minutes on eight cores.
