@@ -1,7 +1,6 @@
 adc_dc: descentsar converts the DC set at 2 MS/s
 * ----------------------------------------------------------------------------
 * adc_dc.sp   whole converter on transistors, DC set
-
 * ----------------------------------------------------------------------------
 
 .include adc_dc_input.inc
