@@ -44,16 +44,21 @@ def figures(tmp_path_factory):
         pytest.fail("building sar_ctrl.vvp failed:\n"
                     + build.stdout + build.stderr)
 
-    # ngspice does not expand $ROOT itself
-    work = tmp_path_factory.mktemp("cosim")
+    # The run folder and the project's path both hold capitals, because
+    # ngspice lowercases the deck and a clone may sit under such a folder.
+    # ngspice does not expand $ROOT itself.
+    work = tmp_path_factory.mktemp("cosim") / "CosimRun"
+    work.mkdir()
+    clone = work.parent / "ProjectClone"
+    clone.symlink_to(ROOT, target_is_directory=True)
     deck = work / DECK.name
-    deck.write_text(DECK.read_text().replace("$ROOT", str(ROOT)))
+    deck.write_text(DECK.read_text().replace("$ROOT", str(clone)))
 
     try:
         run = subprocess.run(["ngspice", "-b", str(deck)], cwd=work,
-                             capture_output=True, text=True, timeout=300)
+                             capture_output=True, text=True, timeout=60)
     except subprocess.TimeoutExpired:
-        pytest.fail("ngspice did not finish cosim_frame.sp within 300 s")
+        pytest.fail("ngspice did not finish cosim_frame.sp within 60 s")
     log = run.stdout + run.stderr
     (work / "ngspice.log").write_text(log)
 

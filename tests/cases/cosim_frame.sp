@@ -46,7 +46,10 @@ aout [track cmpclk
 +  dout9_a dout8_a dout7_a dout6_a dout5_a dout4_a dout3_a dout2_a dout1_a dout0_a
 +  valid_a] to_analog
 
-.model ctrl       d_cosim     simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_ctrl.vvp"]
+* ngspice lowercases the deck, so an absolute path with capitals in it
+* would no longer name the file. The logic is linked into the run folder
+* under a lowercase name before the analysis, when d_cosim opens it.
+.model ctrl       d_cosim     simulation="ivlng" sim_args=["sar_ctrl.vvp"]
 .model to_digital adc_bridge  in_low=0.6 in_high=0.6
 .model to_analog  dac_bridge  out_low=0 out_high=1.2 out_undef=0.6 t_rise=0.1n t_fall=0.1n
 
@@ -58,6 +61,7 @@ aout [track cmpclk
 
 .control
 set num_threads=1
+shell ln -sf "$ROOT/build/rtl/sar_ctrl.vvp" sar_ctrl.vvp
 tran 0.1n 1750n
 
 let period  = 31.25e-9
