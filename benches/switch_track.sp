@@ -151,12 +151,14 @@ let analog_stress_ratio = worstanalog / v(vdda)[0]
 print max_stress_ratio analog_stress_ratio
 
 * ------------------------------------------------------------------- power ----
-* switch supply in power-down, and its average over frame 5 per switch
+* Vsw feeds both switches. Power-down current is taken late in the first
+* 100 ns, after the operating point, and converting power over frame 5.
 meas tran ipd avg i(Vsw) from=50n to=95n
 meas tran iframe avg i(Vsw) from=2631n to=3131n
-let switch_pd_na = -1e9*ipd
+let pair_pd_na = 1e9*abs(ipd)
+let switch_pd_na = pair_pd_na/2
 let switch_power_uw = -1e6*iframe*v(vdda)[0]/2
-print switch_pd_na switch_power_uw
+print pair_pd_na switch_pd_na switch_power_uw
 
 * boost voltage just before the first track, against a settled hold
 let boost = v(xsp.top) - v(xsp.bottom)

@@ -26,9 +26,12 @@ XNE2 early  PD     VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17
 * delay chain
 XPD1 delay1 early  VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XND1 delay1 early  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XPD2 delay2 delay1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMC1 VDDA delay1 VDDA VDDA sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* About 9 fF slows delay1. A fast delay1 edge, arriving as hold rises, had
+* kicked delay2 to 1.18 VDDA through its own inverter and the hold NAND.
+XPD2 delay2 delay1 VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XND2 delay2 delay1 VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* stiffer: delay2 also drives the hold gate
+* 2 um pull-up holds delay2 while hold rises
 XPD3 delay3 delay2 VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XND3 delay3 delay2 VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XMCD VDDA delay3 VDDA VDDA sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -39,15 +42,17 @@ XND4 late   delay3 VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p 
 * full drive on late, which the charge gate kicks
 
 * hold = not (early and delay2)
-XPH1 hold  early  VDDA  VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPH1 hold  early  VDDA  VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPH2 hold  delay2 VDDA  VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNH1 hold  delay2 hold1 VSS  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNH2 hold1 early  VSS   VSS  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* wide pull-down: hold drives the gate discharge. The later input is on top,
-* so the inner node is never left low when that input falls
+XNH1 hold  delay2 hold1 VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNH2 hold1 early  VSS   VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The later input is on top, so the inner node is never left low when that
+* input falls. XPH1 is 0.5 um and the pull-down 1 um because faster edges of
+* hold kicked its load (cascode, tracking) past the rails.
 
-XPT1 tracking hold VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNT1 tracking hold VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPT1 tracking hold VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNT1 tracking hold VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+* small: a fast edge of tracking kicks pgate above VDDA
 
 * charge = not ((late and early) or PD): released on late, set again on early
 XPC1 charge1 PD    VDDA    VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -62,7 +67,7 @@ XNP1 pdb PD VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28
 
 * ------------------------------------------------------- boost capacitor ----
 XCB top bottom cap_cmim w=10u l=10u
-* about 150 fF, ten times the gate node, so the boost is 0.93 VDDA
+* about 150 fF against the gate node, for a boost of about 0.9 VDDA
 
 * charging: gate low in hold and power-down
 XMCP top gate VDDA top sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -79,9 +84,10 @@ XMBP bottom pdb VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 XMS gate pgate top top sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 2 um: gate node up in about 0.2 ns
 
-XMZP pgate tracking VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMZ1 pgate tracking bottom well sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* starts tracking, fades out above VDDA minus a threshold
+XMZP pgate tracking VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMZ1 pgate tracking bottom well sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+* XMZ1 starts tracking and fades out above VDDA minus a threshold. Both are
+* 0.3 um because their gate overlap kicks pgate above VDDA as tracking rises.
 XMZ2 pgate gate  bottom well sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * keeps pgate on the bottom plate over the whole input range
 
@@ -94,15 +100,22 @@ XMKP cascode hold VDDA    VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17
 
 * ------------------------------------------------------------------ well ----
 XMW1 well gate bottom well sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMW2 well hold VSS VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMW2 well hold   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMW3 well charge VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * small: only the well junctions to move
+* XMW3 keeps the well on VSS from the fall of hold until the bottom plate is
+* released, so the well never floats while XMW1 is still off. Floating there,
+* it was kicked below VSS as hold fell.
 
 * --------------------------------------------------------------- switches ----
 XMIN bottom gate VIN well sg13_lv_nmos w=0.15u l=1.5u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 * weak on purpose (about 50 kohm): the bottom plate and gate then rise no
 * faster than VOUT, which keeps the gate within VDDA of VOUT as tracking starts
 
-XM1 VOUT gate VIN well sg13_lv_nmos w=3u l=0.13u ng=2 as=0.51p ad=0.51p ps=4.36u pd=4.36u
-* 3 um: tau about 0.6 ns at ss_cold with 50 ohm on 1.2 pF
+XM1 VOUT gate VIN well sg13_hv_nmos w=10u l=0.45u ng=4 as=2.65p ad=1.90p ps=17.12u pd=11.52u
+* Thick oxide, because the held sample must lose at most 1 nA. A 3 um lv
+* device leaked 4.3 nA at ff_hot, and a longer lv channel leaks more (halo
+* implant). This one leaks about 0.09 nA at ff_hot and tracks with a tau near
+* 1.2 ns at ss_cold. Its inner diffusions are the drain, on VOUT.
 
 .ends bootstrap_switch
