@@ -33,7 +33,7 @@ XMGN2  TGA   DONEB VSS   VSS  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p p
 * ----------------------------------------------------------------------------
 * Tail
 * ----------------------------------------------------------------------------
-XMT    TAIL  TG    VDDA  VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ narrow, so the pair runs at low overdrive at 0 V common mode
+XMT    TAIL  TG    VDDA  VDDA sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ 2u would follow the doubled pair, the extra 0.5u buys 0.2 ns at ss, 85 C
 
 * ----------------------------------------------------------------------------
 * Input pair
@@ -41,24 +41,40 @@ XMT    TAIL  TG    VDDA  VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p p
 * The pair drains straight onto the latch nodes. The cross PMOS stage of a full
 * StrongARM turns on only when the drains pass about 0.5 V, where the pair is
 * already in triode at 0 V common mode, and its mismatch then reached the
-* input almost unattenuated (over 10 mV of offset drift). Four instances a
+* input almost unattenuated (over 10 mV of offset drift). Eight instances a
 * side average the kit's absolute length spread.
-XMIP1  SN    INP   TAIL  VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ 8u x 0.8u a side, beta error and noise
+XMIP1  SN    INP   TAIL  VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ 16u x 0.8u a side, gm/ID near 6 at |VGS| 0.6 to 0.7 V (tt table)
 XMIP2  SN    INP   TAIL  VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ see XMIP1
 XMIP3  SN    INP   TAIL  VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ see XMIP1
 XMIP4  SN    INP   TAIL  VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ see XMIP1
+XMIP5  SN    INP   TAIL  VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ see XMIP1
+XMIP6  SN    INP   TAIL  VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ see XMIP1
+XMIP7  SN    INP   TAIL  VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ see XMIP1
+XMIP8  SN    INP   TAIL  VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ see XMIP1
 XMIN1  SP    INN   TAIL  VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ see XMIP1
 XMIN2  SP    INN   TAIL  VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ see XMIP1
 XMIN3  SP    INN   TAIL  VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ see XMIP1
 XMIN4  SP    INN   TAIL  VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ see XMIP1
+XMIN5  SP    INN   TAIL  VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ see XMIP1
+XMIN6  SP    INN   TAIL  VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ see XMIP1
+XMIN7  SP    INN   TAIL  VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ see XMIP1
+XMIN8  SP    INN   TAIL  VDDA sg13_lv_pmos w=2u l=0.8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ see XMIP1
 
 * ----------------------------------------------------------------------------
 * Latch
 * ----------------------------------------------------------------------------
-XMLN1  SP    SN    VSS   VSS  sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ 3 um2 a side, Vt error divided by the pair gain
+* Input noise power falls as the charge that the pair integrates before the
+* latch turns on grows, and the latch gates hold most of that charge. The
+* latch and the pair are twice the first cut and the tail 2.5 times, which
+* halves the noise power and keeps the decision time.
+XMLN1  SP    SN    VSS   VSS  sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ 12u x 0.5u a side, gm/ID 12.4 at VGS 0.4 V (tt table)
 XMLN2  SP    SN    VSS   VSS  sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ see XMLN1
-XMLN3  SN    SP    VSS   VSS  sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ see XMLN1
-XMLN4  SN    SP    VSS   VSS  sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ see XMLN1
+XMLN3  SP    SN    VSS   VSS  sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ see XMLN1
+XMLN4  SP    SN    VSS   VSS  sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ see XMLN1
+XMLN5  SN    SP    VSS   VSS  sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ see XMLN1
+XMLN6  SN    SP    VSS   VSS  sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ see XMLN1
+XMLN7  SN    SP    VSS   VSS  sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ see XMLN1
+XMLN8  SN    SP    VSS   VSS  sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    $ see XMLN1
 
 * ----------------------------------------------------------------------------
 * Reset

@@ -59,6 +59,9 @@ XCdecap2 VREF VSS cap_cmim w=28u l=28u
 * ------------------------------
 * Estimated wire loads
 * ------------------------------
+* The drawn cdac holds its own top plate, bottom plates and the driver
+* inputs up to its edge, where the interface cells sit, so only the routes
+* that are not drawn yet keep an estimate.
 * top plates: array edge to comparator, about 150 um of Metal3 each
 Cw_topp topp VSS 20f
 Cw_topn topn VSS 20f
@@ -66,25 +69,5 @@ Cw_topn topn VSS 20f
 Cw_clk   clk_a   VSS 15f
 Cw_track track_a VSS 25f
 Cw_pd    pd_a    VSS 25f
-Cw_dp1 dp1_a VSS 3f
-Cw_dp2 dp2_a VSS 3f
-Cw_dp3 dp3_a VSS 3f
-Cw_dp4 dp4_a VSS 3f
-Cw_dp5 dp5_a VSS 3f
-Cw_dp6 dp6_a VSS 3f
-Cw_dp7 dp7_a VSS 3f
-Cw_dp8 dp8_a VSS 3f
-Cw_dp9 dp9_a VSS 3f
-Cw_dp10 dp10_a VSS 3f
-Cw_dn1 dn1_a VSS 3f
-Cw_dn2 dn2_a VSS 3f
-Cw_dn3 dn3_a VSS 3f
-Cw_dn4 dn4_a VSS 3f
-Cw_dn5 dn5_a VSS 3f
-Cw_dn6 dn6_a VSS 3f
-Cw_dn7 dn7_a VSS 3f
-Cw_dn8 dn8_a VSS 3f
-Cw_dn9 dn9_a VSS 3f
-Cw_dn10 dn10_a VSS 3f
 
 .ends sar_core

@@ -35,6 +35,46 @@ section, in the plot that is current then. After linearize made a new plot,
 the supply currents could not be found and the run was void. The control
 section returns to the transient plot (setplot tran1) before it ends.
 
+1.4 One adc_dc run took 8 minutes
+---------------------------------
+
+One adc_dc run at ss_cold took 482 s alone, against a budget of 5 minutes.
+A profile of a four-frame run showed 75% of the time in the evaluation of
+the PSP transistor model, so the cost follows the Newton iterations. On the
+four-frame run at ss_cold (beside other simulations), against 152 s with the
+configuration's options:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Wall time
+     - Iterations
+     - Result
+   * - KLU solver
+     - 314 s
+     - 177,871
+     - twice the iterations of Sparse (81,815); not used
+   * - largest step 2 ns
+     - 147 s
+     - 77,179
+     - 4% gained; not used
+   * - trapezoidal integration
+     - 133 s
+     - 65,493
+     - stopped with 'timestep too small' once reltol was eased; not used
+   * - reltol 1e-3 in the deck
+     - 84 s
+     - 45,332
+     - used
+
+The whole DC set at ss_cold with reltol 1e-3 gave the same codes as a run
+with reltol 3e-4, and both differ from the 1e-4 run only at 0 V, where the
+code sits on the 511 to 512 transition. adc_dc now sets reltol 1e-3 in its
+own deck. Only the figures and the supply currents were saved already, so
+the saved nodes offered nothing more.
+
+
 2. Conversion logic
 ===================
 
@@ -52,6 +92,18 @@ When the compiled logic is not found, d_cosim warns of mismatched port counts
 and the simulation runs on with every logic output at 0. The converter decks
 do not depend on the warning: the post scripts fail when the VALID pulses do
 not match the frames of the run.
+
+2.3 The logic was not found under a path with capitals
+------------------------------------------------------
+
+ngspice lowercases the deck, so an absolute path to sar_ctrl.vvp in the
+sim_args of d_cosim no longer named the file when the project's path held a
+capital letter, and the co-simulation test hung. The test deck now names a
+lowercase link, sar_ctrl.vvp, which its control section makes in the run
+folder before the analysis, when d_cosim opens the file. The test runs from
+a folder and a project path that both hold capitals. The sign-off benches
+are not affected, because signoff copies the logic into each run folder
+under a lowercase name.
 
 3. Bootstrapped switch
 ======================
@@ -85,6 +137,75 @@ The later input of the hold NAND now drives the top device, so the inner node
 is never left low. The weak delay node is loaded with a 2 um by 2 um PMOS
 gate capacitor, so its load can no longer kick it. An NMOS capacitor there
 had cost 5 nA in power-down.
+
+3.5 The sampling switch leaked 4.3 nA in hold
+---------------------------------------------
+
+At ff_hot, with VIN at 0.8 V and the top plate at 0 V, the 3 um thin-oxide
+sampling device leaked 4.3 nA through its channel, which moves one side by
+up to 1.3 mV over the 344 ns of hold. A longer thin-oxide channel leaks more
+(31 nA at 0.5 um, from the halo implant), and a stack of three thin-oxide
+devices still leaked 0.66 nA. The sampling device is now a thick-oxide NMOS,
+10 um by 0.45 um in four fingers, which leaks 0.086 nA at ff_hot and tracks
+with a time constant of 1.2 ns at ss_cold. Its larger gate charge raises the
+held error at ff_hot from 0.06 to 0.40 mV, within the 0.8 mV row.
+
+3.6 delay2 kicked above VDDA
+----------------------------
+
+As hold rose, delay1 rose within about 80 ps, and together they kicked
+delay2 to 1.18 VDDA through its own inverter and the hold NAND. delay1 now
+carries a 1 um by 1 um PMOS gate capacitor, delay2 has a 2 um pull-up and the
+NAND pull-down is 1 um.
+
+3.7 The well floated at the start of tracking
+---------------------------------------------
+
+Between the fall of hold and the rise of the gate neither well device
+conducted, and the fall of hold kicked the well below VSS just as the edge
+of tracking kicked pgate above VDDA. A second pull-down now holds the well at
+VSS until the bottom plate is released. XMZP and XMZ1 are 0.3 um, and hold
+and tracking are driven by smaller devices. A weaker boost device (XMS at
+1 um) was also tried, but the gate then lagged the bottom plate at the start
+of hold by 1.25 V, so XMS stays at 2 um.
+
+3.8 The last overshoots are out of reach
+----------------------------------------
+
+After notes 3.6 and 3.7 the worst voltage across two terminals is 1.083 VDDA
+(ff_hot), down from 1.18. What remains is 0.04 to 0.08 VDDA of Miller
+overshoot spread over about twenty CMOS nets, and several analog pairs sit
+at exactly VDDA in steady state (gate against top in hold), so any kick of a
+few mV counts. The kit buffer that drives TRACK in the bench reaches
+1.037 VDDA by itself at ss_cold. The three attempts are recorded on the row
+switch_overstress, which stays unmet and listed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Worst ratio
+     - Worst pair
+   * - 1
+     - hold NAND pull-down 1 um, delay2 pull-up 2 um
+     - 1.162 (ss_cold)
+     - delay2 against VSS
+   * - 2
+     - PMOS gate capacitor on delay1
+     - 1.097 (ss_cold)
+     - well against pgate
+   * - 3
+     - slower hold and tracking, second well pull-down, 0.3 um pgate devices
+     - 1.083 (ff_hot)
+     - bottom against VDDA
+
+3.9 A fault that deletes a probed net is no catch
+-------------------------------------------------
+
+The first power-down fault removed the net charge1, and switch_track then
+stopped on its stress list, which is a crash and not a catch. The patch now
+keeps every net that the bench probes.
 
 4. Comparator
 =============
@@ -125,3 +246,124 @@ either side has decided, until the next reset.
 Gear integration stopped with 'timestep too small' at a clock edge until the
 step was capped at 50 ps. The first operating point leaves the NOR latch
 halfway (20 uA through it), so the bench takes leakage from a transient.
+
+4.5 The full StrongARM still drifts with the equal buffers
+----------------------------------------------------------
+
+Note 4.1 was written before the fix of note 4.2, so the full PMOS-input
+StrongARM was rebuilt with the equal buffers and the NOR SR latch: a
+4 x 2/0.8 um pair a side, NMOS reset on the latch nodes and on the pair
+drains, and a tail driven by CLKB with no DONE cut-off. Three sizings were
+run through cmp_offset with 20 seeds at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Sizes
+     - dvos_mv, worst seed (tt, ss_cold, ff_hot)
+     - delay_ns (tt, ss_cold, ff_hot)
+   * - 1
+     - tail 2/0.13, cross PMOS 2 x 2/0.5 a side with bulk at VDDA, NMOS latch 2 x 3/0.5 a side
+     - 8.18, 7.28, 11.58
+     - 2.42, 3.09, 2.06
+   * - 2
+     - tail 1/0.13, cross PMOS 2 x 4/0.13 a side with bulk at its source
+     - 7.53, 18.1, 7.85
+     - 2.32, 3.07, 1.97
+   * - 3
+     - tail 2/0.13, cross PMOS 4 x 4/0.5 a side with bulk at source, NMOS latch 4 x 3/0.5 a side
+     - never decides (search stuck at 51.2 mV)
+     - not measured
+
+The pair drains pass 0.75 V within 0.4 ns of the clock edge, because the
+cross PMOS conducts only a PMOS threshold above the latch nodes and the NMOS
+latch only once those nodes pass an NMOS threshold. With its gate at 0 to
+0.4 V the pair is then in triode and gives the latch almost no gain. A 2 mV
+step on the gates of the cross PMOS moved the offset by 0.51 mV at 0.4 V and
+by 2.16 mV at 0 V common mode, so its mismatch reaches the input almost
+unattenuated at the low end. Bringing its share under 0.4 mV would take
+about 60 um2 of cross PMOS a side. The latch without the cross PMOS stage
+(1.05 mV worst) is kept, and the topology stays on the pending list.
+
+4.6 A keeper on the latch nodes cost energy
+-------------------------------------------
+
+The keeper of review case R3-1 (a 0.15/1 um PMOS on each latch node, gated by
+the first buffer of its own side) was tried on the present latch. Once the
+tail is cut off it feeds the losing node through both halves of the pair,
+which is the static path of note 4.3: energy rose from 0.372 to 0.399 pJ at
+tt and from 0.539 to 0.563 pJ at ff_hot, and idle current from 24 to 30 nA
+and from 52 to 59 nA. It is not applied.
+
+4.7 Noise estimate of the latch
+-------------------------------
+
+ngspice has no periodic noise analysis, so cmp_noise takes .noise at the
+metastable operating point with CLK held high and equal inputs, refers the
+output noise to the comparator pins and integrates it from 488 Hz to
+1/(2 T_int), where T_int is the time from the clock edge until the mean of
+the latch nodes reaches the threshold of the latch NMOS in a transient. Two
+traps were met. Without node sets, ss_cold converged with DONE at 0.586 V and
+the latch nodes at 20 mV (tail starved), which read 3.6 mV, so the bench
+prints no figure unless the latch nodes are within 10 mV of each other,
+their mean is above 0.2 V and DONE is low. ngspice also refers the noise to
+the source ahead of the 1 k and DAC pole, which read 2.7 mV at tt until the
+spectrum was scaled by the gain from that source to the pins.
+
+4.8 Input noise above its budget and a slow decision when hot
+-------------------------------------------------------------
+
+The latch of note 4.1 gave 0.665 mV rms of input noise at tt and 0.790 mV
+at ff_hot against the 0.6 mV budget, and decided a 0.16 mV input in 3.009 ns
+at ss, 85 C and 1.14 V against 3 ns. At the metastable point the NMOS latch
+contributed about two thirds of the white noise. The noise falls as the
+charge that the pair integrates on the latch nodes grows, and the gates of
+the latch hold most of it, while the decision time follows that capacitance
+over the tail current. The decision is slowest at 0.4 V common mode, where
+the tail has only 0.12 V across it.
+
+The pair and the latch were doubled (eight 2 by 0.8 um devices and four
+3 by 0.5 um devices a side) and the tail widened from 1 um to 2.5 um. A 2 um
+tail left the decision at 3.013 ns, and a 0.3 um latch of equal area was
+slower (3.054 ns). The noise is now 0.469 mV at tt, 0.370 mV at ss_cold and
+0.567 mV at ff_hot, the decision 2.455 ns at ss_cold and 2.806 ns at ss and
+85 C, and the largest offset change over 20 seeds 0.825 mV (ff_hot). The
+cost is energy, 0.66 pJ a decision at tt and 0.92 pJ at ff_hot against a
+0.45 pJ target, and 77.5 nA of idle current at ff_hot.
+
+5. DAC array layout
+===================
+
+5.1 The driver row failed DRC
+-----------------------------
+
+The first run of the kit's deck on the drawn cdac found four rules broken in
+the driver row. The gate-contact Metal1 pad was 0.29 by 0.29 um, under the
+0.09 um2 of M1.d, and is now 0.29 by 0.35 um. The output bar of the one- and
+two-finger drivers covered a single drain, under the 0.144 um2 of M2.d, and
+is now at least 0.6 um long. The Via1 and Via2 pairs of the VSS drops were
+0.11 um apart (V1.b, V2.b) and are now 0.22 um apart.
+
+5.2 The weights saw unequal top-plate coupling
+----------------------------------------------
+
+The first extraction gave a wiring capacitance from TOP to each bottom plate
+of 0.227 fF a unit on weight 2 up to 0.319 fF a unit on weights 9 and 10.
+The bottom-plate tracks ran on Metal4, where the TopMetal1 sheet saw them
+through the 0.25 um gaps between the plates, so every weight routed in all
+32 half-rows gained about 1.5 fF whatever its size. Every unit now drops
+onto a Metal4 skirt of its own, placed to cover the plate gaps beside it,
+and the tracks moved to Metal3 with the side buses on Metal4. The coupling
+is now 0.242 to 0.256 fF a unit, under 0.1 unit of error on any weight.
+
+5.3 The array lowers alpha
+--------------------------
+
+The drawn array adds 21.9 fF from TOP to VSS, mostly from the dummy ring,
+which is 1.8% of the 1235 fF that switches. Bottom plates also couple to
+each other (606 fF between weights 1 and 2), which slows the largest jump
+from 1.18 ns on the schematic to 4.88 ns at ss_cold, still within its half
+cycle. A ring at 4.0 um pitch in place of 3.0 um gives 15.1 fF, at 6694 um2
+in place of 6361 um2. The closer ring is kept for its matching, and the
+gain error that alpha sets is untrimmed and reported.

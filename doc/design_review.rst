@@ -13,7 +13,9 @@ review of the architecture plan. R2-1 and R2-2 come from a second reading of
 the plan against the specification, in which nothing was simulated. R3-1
 comes from the review of the comparator as built, which leaves out the
 cross-coupled PMOS stage of the StrongARM (design note 4.1); that review
-worked its cases in ngspice on the comparator alone.
+worked its cases in ngspice on the comparator alone. R4-1 to R4-6 come from
+the review of the first transistor-level converter, whose cases were run in
+ngspice and in clones of the project.
 
 .. list-table::
    :header-rows: 1
@@ -137,4 +139,63 @@ worked its cases in ngspice on the comparator alone.
        buffered node of its own side, so that it turns on only after that
        side has switched. Not applied yet.
      - Bench cmp_offset prints energy_pj. The keeper and the comparator
-       topology are on the pending list.
+       topology are on the pending list. The keeper was tried in design
+       note 4.6: it raised energy and idle current, so it is not applied.
+   * - R4-1
+     - The comparator leaves out the cross-coupled PMOS stage of the
+       specified StrongARM, and no run of the StrongARM with the equal
+       buffers of note 4.2 was recorded. Its drift margin is thin (1.05 mV
+       worst against 1.2 mV).
+     - medium
+     - The StrongARM was rebuilt with the equal buffers in three recorded
+       sizings (design note 4.5). It drifted 7 to 18 mV, so the present
+       latch stays and the topology stays listed.
+     - Row cmp_offset_cm on 20 seeds at every corner, the stretch row
+       cmp_offset_cm_3sigma, and pending item comparator_topology.
+   * - R4-2
+     - Nothing measured the comparator's noise, which the model needs.
+     - medium
+     - Bench cmp_noise estimates the input-referred noise from .noise at
+       the metastable point of the integration phase (design note 4.7).
+     - Row cmp_noise, at most 0.6 mV rms at every corner. The first
+       estimate missed it at tt and ff_hot, and the latch was enlarged to
+       meet it (design note 4.8).
+   * - R4-3
+     - The switch leaked up to 4.3 nA in hold at ff_hot (VIN 0.8 V, top
+       plate 0 V), 0.8 LSB on one side over the hold, growing with the
+       input.
+     - medium
+     - The sampling device is a thick-oxide NMOS of 10 um by 0.45 um
+       (design note 3.5). It leaks 0.086 nA at ff_hot, and tracking slows
+       from 0.6 to 1.2 ns at ss_cold.
+     - Bench switch_hold, row switch_hold_leak at most 1 nA at every
+       corner; row switch_track_error.
+   * - R4-4
+     - switch_overstress missed at 1.18 VDDA (delay2 against VSS, ss_cold),
+       and the pending reason said the boosted pairs stayed below VDDA,
+       which the bench's own figure contradicted.
+     - medium
+     - Each kicked net was mended at its cause (design notes 3.6 and 3.7):
+       1.083 VDDA worst. The rest is spread Miller overshoot, and the bench's
+       kit buffer alone reaches 1.037 VDDA, so the row is out of reach after
+       three recorded attempts (design note 3.8) and its pending reason
+       gives the latest figure.
+     - Row switch_overstress with its three attempts in out_of_reach.
+   * - R4-5
+     - On a fresh machine `make test` failed, because only .ci/run
+       installed pytest.
+     - medium
+     - The Makefile makes build/venv from requirements.txt for every target
+       that runs Python, and .ci/run calls `make test`.
+     - .ci/run on a clean clone with an empty HOME.
+   * - R4-6
+     - In a clone whose path holds a capital letter, ngspice lowercased the
+       absolute path to sar_ctrl.vvp in d_cosim's sim_args, every logic
+       output stayed at 0 and tests/test_cosim.py failed.
+     - medium
+     - The test deck links the logic into its run folder under a lowercase
+       name from its control section, before d_cosim opens it (design note
+       2.3). signoff already copies the logic into each run folder of the
+       benches under a lowercase name.
+     - tests/test_cosim.py runs the deck from a folder and a project path
+       that both hold capitals.
