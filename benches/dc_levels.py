@@ -16,9 +16,9 @@ CYCLE_NS = 31.25
 FIRST_FRAME_NS = 234.375
 
 # Top-plate attenuation at tt, 1 / (1 + gain error) of the adc_dc run at tt
-# on the extracted array (gain error 4.69%). It moves the decision-4
+# on the extracted array (gain error 5.10%). It moves the decision-4
 # thresholds from 138 and 432 LSB to 138 and 432 times alpha.
-ALPHA = 0.955
+ALPHA = 0.951
 
 # Decision 4 has no tolerance, so levels sit this far to either side of its
 # thresholds, where an unsettled 76-unit jump would be misjudged.

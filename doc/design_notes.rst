@@ -75,6 +75,20 @@ own deck. Only the figures and the supply currents were saved already, so
 the saved nodes offered nothing more.
 
 
+1.5 The DC set reached the end of the DAC's range at ff_hot
+----------------------------------------------------------
+
+With the drawn array, the thick-oxide switch and the larger comparator, the
+gain error of the end-code line rose to 5.73% at tt and 6.56% at ff_hot
+(alpha 0.946 and 0.938), and at ff_hot the end levels of +-0.75 V gave codes
+0 and 1023, which is the edge of the range and hides any further clipping.
+The top plate carried 21.9 fF of ring capacitance, the comparator's doubled
+pair about 12 fF more, and the estimated 20 fF of wire to the comparator.
+The ring moved from 3.0 to 4.0 um pitch (note 5.3), which gave 5.10% at tt
+and 5.94% at ff_hot, with end codes 7 and 1016 at tt and 3 and 1020 at
+ff_hot (adc_dc runs at tt and ff_hot on the extracted array). The DC levels
+beside the decision-4 thresholds were placed again for alpha 0.951.
+
 2. Conversion logic
 ===================
 
@@ -360,10 +374,10 @@ is now 0.242 to 0.256 fF a unit, under 0.1 unit of error on any weight.
 5.3 The array lowers alpha
 --------------------------
 
-The drawn array adds 21.9 fF from TOP to VSS, mostly from the dummy ring,
-which is 1.8% of the 1235 fF that switches. Bottom plates also couple to
-each other (606 fF between weights 1 and 2), which slows the largest jump
-from 1.18 ns on the schematic to 4.88 ns at ss_cold, still within its half
-cycle. A ring at 4.0 um pitch in place of 3.0 um gives 15.1 fF, at 6694 um2
-in place of 6361 um2. The closer ring is kept for its matching, and the
-gain error that alpha sets is untrimmed and reported.
+The drawn array first added 21.9 fF from TOP to VSS, mostly from the dummy
+ring at 3.0 um pitch, which is 1.8% of the 1235 fF that switches. Bottom
+plates also couple to each other (606 fF between weights 1 and 2), which
+slows the largest jump from 1.18 ns on the schematic to 4.88 ns at ss_cold,
+still within its half cycle, and raises the charge drawn from VREF. The ring
+now sits at 4.0 um pitch, which leaves 15.1 fF to VSS for 6694 um2 in place
+of 6361 um2 (note 1.5).
