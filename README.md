@@ -29,12 +29,18 @@ unit dummy, 512 units a side, and the decision weights are 418, 294, 152, 80,
 
 | Block | File | Function |
 |---|---|---|
-| bootstrap_switch | blocks/bootstrap_switch.sp | NMOS sampling switch with its gate boosted by VDDA, charging stopped in power-down |
-| cdac | blocks/cdac.sp (typed out by blocks/cdac.py) | one DAC side of 1.15 um square cap_cmim units with its drivers |
+| bootstrap_switch | blocks/bootstrap_switch.sp | thick-oxide NMOS sampling switch with its gate boosted by VDDA, charging stopped in power-down |
+| cdac | blocks/cdac.sp (typed out by blocks/cdac.py), layout/cdac.py | one DAC side of 1.15 um square cap_cmim units with its drivers, drawn as a 32 by 16 common-centroid array with a dummy ring |
 | dac_driver | blocks/dac_driver.sp | bottom-plate inverter on the VREF rail, sized with its weight |
 | comparator | blocks/comparator.sp | PMOS-input dynamic latch, evaluating while CLK is high, with a NOR SR latch |
-| sar_core | blocks/sar_core.sp | both sides, the comparator, kit interface cells and estimated wire loads |
+| sar_core | blocks/sar_core.sp | both sides, the comparator, kit interface cells and the wire loads that are not drawn |
 | sar_ctrl | rtl/sar_ctrl.sv | 16-cycle frame, monotonic switching, weighted sum, power-down |
+
+The comparator leaves out the cross-coupled PMOS stage of the StrongARM,
+because the full StrongARM drifted by 7 to 18 mV with common mode in three
+recorded sizings (doc/design_notes.rst, note 4.5). The sizes of the
+comparator come from the gm/ID and latch tables in sizing/gmid_lv.txt, which
+sizing/gmid.py makes from the kit models.
 
 ## 2. Results
 
@@ -69,12 +75,13 @@ part not built yet is listed in signoff/pending, which CI prints.
 
 ## 3. Set-up
 
-The project needs ngspice 45 with d_cosim for Icarus, Icarus Verilog 13, the
-IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pytest, and `signoff`, the
-project's sign-off command. `signoff` judges every bench figure against the
-locked limits in signoff/descentsar.limits.toml. Only a run whose last line
-is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on
-the pending list.
+The project needs ngspice 45 with d_cosim for Icarus, Icarus Verilog 13,
+KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
+with venv, and `signoff`, the project's sign-off command. `signoff` judges
+every bench figure against the locked limits in
+signoff/descentsar.limits.toml and the project's own rows. Only a run whose
+last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
+failure is on the pending list.
 
 Convert the DC set at the typical corner:
 
@@ -84,23 +91,10 @@ Run the tests:
 
     make test
 
-`make signoff` runs every bench at every corner, and `bash .ci/run` does
-all of it from a clean clone as CI does. pytest comes from PyPI.
+Both make build/venv first and install into it what the scripts and tests
+import (requirements.txt: pytest and gdstk, which brings NumPy). `make`
+also draws the DAC array into build/layout/cdac.gds. `make signoff` runs
+every bench at every corner, `make crossings` runs the block benches at the
+crossings of doc/crossings.rst, and `bash .ci/run` does all of it from a
+clean clone as CI does.
 
-## 4. Benchmark
-
-One adc_dc run simulates 24 frames (12.3 us) of the whole converter with
-d_cosim. Its wall time on this machine was:
-
-| Corner | Wall time | Other simulations running beside it |
-|---|---|---|
-| ss_cold | 482 s | none (`signoff sim ... adc_dc --corner ss_cold --samples 0 -j 1`) |
-| tt | 570 s | two comparator runs |
-| tt, ss_cold, ff_hot, five seeds | 1138 to 1164 s each | seven adc_dc runs on eight cores, in the whole `signoff run -j 7` (27 minutes) |
-
-One run therefore takes over 5 minutes at ss_cold. Splitting the DC set over
-two benches halves the wall time of a corner where cores are free, and a
-corner netlist with one capacitor per weight in place of the 512 units
-(mismatch samples keep the units) removes about a thousand nodes.
-adc_wake takes about 150 s, cmp_offset 12 s and switch_track 18 s a run.
-The whole `.ci/run` took 13 minutes on eight cores.
