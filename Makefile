@@ -54,24 +54,53 @@ signoff: all
 # -----------------------------------------------------------------------------
 # Crossings of the specified ranges, run outside CI
 # -----------------------------------------------------------------------------
-# Each block's shortest bench at corners that no locked corner reaches. The
-# results are recorded in doc/crossings.rst.
+# Each block's shortest bench at corners that no locked corner reaches, one
+# log a run, so that `make -j4 crossings` runs four at a time. The comparator
+# offset runs its twenty seeds at every crossing as well. The results are
+# recorded in doc/crossings.rst.
 CROSSING_DIR     := build/crossings
-CROSSING_BENCHES := switch_track switch_hold cmp_noise dac_settle core_settle
+CROSSING_BENCHES := switch_track switch_hold cmp_noise cmp_offset dac_settle core_settle
+CROSSINGS        := ff_85c_1v14 ss_85c_1v14 ff_m40c_1v26 ss_bcs ff_wcs
 PASSIVES         := signoff/crossings/passives.toml
 
-.PHONY: crossings
-crossings: all
+config_ff_85c_1v14  := $(CONFIG)
+config_ss_85c_1v14  := $(CONFIG)
+config_ff_m40c_1v26 := $(CONFIG)
+config_ss_bcs       := $(PASSIVES)
+config_ff_wcs       := $(PASSIVES)
+at_ff_85c_1v14      := --corner ff_hot --at vdd=1.14
+at_ss_85c_1v14      := --corner ss_cold --at temp=85
+at_ff_m40c_1v26     := --corner ff_hot --at temp=-40
+at_ss_bcs           := --corner ss_bcs
+at_ff_wcs           := --corner ff_wcs
+
+# The logic supply is lowered too where a deck uses it
+VDDD_BENCHES        := dac_settle core_settle
+vddd_ff_85c_1v14    := --at vddd=1.14
+
+# A missed row makes `signoff sim` end non-zero (switch_overstress is out of
+# reach), so each log ends with the status and the other runs go on.
+define crossing_run
+$(CROSSING_DIR)/$(1).$(2).log: all
 	@mkdir -p $(CROSSING_DIR)
-	for bench in $(CROSSING_BENCHES) cmp_offset; do \
-	    $(SIGNOFF) sim $(CONFIG) $$bench --corner ff_hot --at vdd=1.14 --at vddd=1.14 --samples 0 --out $(CROSSING_DIR)/$$bench.ff_85c_1v14; \
-	    $(SIGNOFF) sim $(CONFIG) $$bench --corner ss_cold --at temp=85 --samples 0 --out $(CROSSING_DIR)/$$bench.ss_85c_1v14; \
-	    $(SIGNOFF) sim $(CONFIG) $$bench --corner ff_hot --at temp=-40 --samples 0 --out $(CROSSING_DIR)/$$bench.ff_m40c_1v26; \
-	    $(SIGNOFF) sim $(PASSIVES) $$bench --corner ss_bcs --samples 0 --out $(CROSSING_DIR)/$$bench.ss_bcs; \
-	    $(SIGNOFF) sim $(PASSIVES) $$bench --corner ff_wcs --samples 0 --out $(CROSSING_DIR)/$$bench.ff_wcs; \
-	done > $(CROSSING_DIR)/nominal.log
-	$(SIGNOFF) sim $(CONFIG) cmp_offset --corner ff_hot --at vdd=1.14 --at vddd=1.14 --samples 20 -j 2 --out $(CROSSING_DIR)/cmp_offset.ff_85c_1v14.seeds > $(CROSSING_DIR)/seeds.log
-	$(SIGNOFF) sim $(CONFIG) cmp_offset --corner ss_cold --at temp=85 --samples 20 -j 2 --out $(CROSSING_DIR)/cmp_offset.ss_85c_1v14.seeds >> $(CROSSING_DIR)/seeds.log
+	$(SIGNOFF) sim $(config_$(2)) $(1) $(at_$(2)) $(if $(filter $(1),$(VDDD_BENCHES)),$(vddd_$(2))) --samples 0 --out $(CROSSING_DIR)/$(1).$(2) > $$@.part 2>&1; echo "exit status $$$$?" >> $$@.part
+	mv $$@.part $$@
+CROSSING_LOGS += $(CROSSING_DIR)/$(1).$(2).log
+endef
+
+define crossing_seeds
+$(CROSSING_DIR)/cmp_offset.$(1).seeds.log: all
+	@mkdir -p $(CROSSING_DIR)
+	$(SIGNOFF) sim $(config_$(1)) cmp_offset $(at_$(1)) --samples 20 --out $(CROSSING_DIR)/cmp_offset.$(1).seeds > $$@.part 2>&1; echo "exit status $$$$?" >> $$@.part
+	mv $$@.part $$@
+CROSSING_LOGS += $(CROSSING_DIR)/cmp_offset.$(1).seeds.log
+endef
+
+$(foreach bench,$(CROSSING_BENCHES),$(foreach at,$(CROSSINGS),$(eval $(call crossing_run,$(bench),$(at)))))
+$(foreach at,$(CROSSINGS),$(eval $(call crossing_seeds,$(at))))
+
+.PHONY: crossings
+crossings: $(CROSSING_LOGS)
 
 clean:
 	rm -rf build

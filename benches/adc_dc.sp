@@ -12,10 +12,16 @@ adc_dc: descentsar converts the DC set at 2 MS/s
 
 .include converter.inc
 
-* A looser reltol than the configuration's 1e-4 halves the Newton work of
-* this long run. At ss_cold it gave the codes of a 3e-4 run, which differ
-* from the 1e-4 run only at 0 V, on the 511 to 512 transition.
-.options reltol=1e-3
+* This long run is timed against the plan's 5-minute budget, and its time is
+* in the device evaluations at every step. A reltol of 2e-3 cuts the Newton
+* work, and a step limit of 5 ns instead of the print step lets the hold
+* phases run on long steps. The trapezoidal rule took a fifth fewer steps
+* again but stopped with 'timestep too small' on three of five mismatch
+* samples at tt, and with xmu 0.45 or a larger iteration limit at ss_cold
+* and on the same samples, so the configuration's gear stays. At ss_cold
+* the codes are those of reltol 1e-3 but at 0 V, on the 511 to 512
+* transition. Design note 1.6 records what each change gave.
+.options reltol=2e-3
 
 * ------------------------------
 * Run and figures
@@ -23,7 +29,7 @@ adc_dc: descentsar converts the DC set at 2 MS/s
 .control
 set num_threads=1
 save v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) Vvdda#branch Vvref#branch
-tran 0.5n $&tstop uic
+tran 0.5n $&tstop 0 5n uic
 meas tran idda avg i(Vvdda) from=$&tpower to=$&tstop
 meas tran iref avg i(Vvref) from=$&tpower to=$&tstop
 let power_uw = -1e6 * (idda * vsupply + iref * vreference)

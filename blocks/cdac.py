@@ -8,7 +8,7 @@ import math
 
 JUMPS = (209, 147, 76, 40, 20, 8, 6, 3, 1, 1)
 UNIT_UM = 1.15
-UNITS_PER_FINGER = 24
+UNITS_PER_FINGER = 48   # a 1 um NMOS finger (blocks/dac_driver.sp)
 
 
 def driver_fingers(units):

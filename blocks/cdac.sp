@@ -6,7 +6,7 @@
 .subckt cdac VREF VSS TOP D1 D2 D3 D4 D5 D6 D7 D8 D9 D10
 
 * weight 1: 209 units
-Xdrv1 VREF VSS D1 B1 dac_driver fingers=9
+Xdrv1 VREF VSS D1 B1 dac_driver fingers=5
 XC1_1 TOP B1 cap_cmim w=1.15u l=1.15u
 XC1_2 TOP B1 cap_cmim w=1.15u l=1.15u
 XC1_3 TOP B1 cap_cmim w=1.15u l=1.15u
@@ -218,7 +218,7 @@ XC1_208 TOP B1 cap_cmim w=1.15u l=1.15u
 XC1_209 TOP B1 cap_cmim w=1.15u l=1.15u
 
 * weight 2: 147 units
-Xdrv2 VREF VSS D2 B2 dac_driver fingers=7
+Xdrv2 VREF VSS D2 B2 dac_driver fingers=4
 XC2_1 TOP B2 cap_cmim w=1.15u l=1.15u
 XC2_2 TOP B2 cap_cmim w=1.15u l=1.15u
 XC2_3 TOP B2 cap_cmim w=1.15u l=1.15u
@@ -368,7 +368,7 @@ XC2_146 TOP B2 cap_cmim w=1.15u l=1.15u
 XC2_147 TOP B2 cap_cmim w=1.15u l=1.15u
 
 * weight 3: 76 units
-Xdrv3 VREF VSS D3 B3 dac_driver fingers=4
+Xdrv3 VREF VSS D3 B3 dac_driver fingers=2
 XC3_1 TOP B3 cap_cmim w=1.15u l=1.15u
 XC3_2 TOP B3 cap_cmim w=1.15u l=1.15u
 XC3_3 TOP B3 cap_cmim w=1.15u l=1.15u
@@ -447,7 +447,7 @@ XC3_75 TOP B3 cap_cmim w=1.15u l=1.15u
 XC3_76 TOP B3 cap_cmim w=1.15u l=1.15u
 
 * weight 4: 40 units
-Xdrv4 VREF VSS D4 B4 dac_driver fingers=2
+Xdrv4 VREF VSS D4 B4 dac_driver fingers=1
 XC4_1 TOP B4 cap_cmim w=1.15u l=1.15u
 XC4_2 TOP B4 cap_cmim w=1.15u l=1.15u
 XC4_3 TOP B4 cap_cmim w=1.15u l=1.15u

@@ -89,6 +89,127 @@ and 5.94% at ff_hot, with end codes 7 and 1016 at tt and 3 and 1020 at
 ff_hot (adc_dc runs at tt and ff_hot on the extracted array). The DC levels
 beside the decision-4 thresholds were placed again for alpha 0.951.
 
+1.6 One adc_dc run took 10 minutes on the extracted array
+---------------------------------------------------------
+
+With the drawn array in every converter run, one adc_dc run at ss_cold took
+601 s (`signoff sim signoff/descentsar.toml adc_dc --corner ss_cold`, beside
+other runs). The extraction splits every driver finger into a device of
+its own, 112 driver devices in place of 40, and the array adds 128 wiring
+capacitors. A profile (perf) of a four-frame run put 54% of the time in the
+PSP evaluation and 13% more in its calls to the maths library, so the cost
+follows the Newton iterations times the number of transistors. Changes were
+tried on a four-frame copy of the ss_cold deck, run three or four at a time,
+so the wall times carry some noise and the iteration counts are the firmer
+measure:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change (each on the row named)
+     - Wall time
+     - Iterations
+     - Steps
+     - Result
+   * - deck as it was: gear, reltol 1e-3
+     - 104 s
+     - 47,765
+     - 12,152
+     - reference
+   * - largest step 5 ns, not the 0.5 ns print step
+     - 92 s
+     - 43,025
+     - 9,800
+     - used
+   * - largest step 15 ns
+     - 94 s
+     - 43,015
+     - 9,805
+     - no more than 5 ns
+   * - logic output edges of 0.3 ns, not 0.1 ns
+     - 111 s
+     - 48,738
+     - 12,172
+     - nothing gained; not used
+   * - reltol 2e-3, step 5 ns
+     - 75 s
+     - 35,069
+     - 7,800
+     - used
+   * - trapezoidal rule, step 5 ns
+     - 74 s
+     - 34,053
+     - 7,690
+     - not kept (below)
+   * - trapezoidal rule, reltol 2e-3, step 5 ns
+     - 59 s
+     - 27,911
+     - 6,389
+     - not kept (below); the rows after it start from it
+   * - the same, chgtol 1e-13
+     - 53 s
+     - 24,103
+     - 3,855
+     - the logic co-simulation reported time reversal; not used
+   * - the same, trtol 10
+     - 56 s
+     - 27,870
+     - 6,401
+     - no change; not used
+   * - the same, reltol 3e-3 and 5e-3
+     - 63 s, 56 s
+     - 26,564, 23,331
+     - 5,761, 4,974
+     - 5% and 16% fewer iterations; at 5e-3 three of four codes moved by 1 to 3; not used
+   * - the same, driver fingers twice as wide (72 driver devices in place of 112)
+     - 57 s
+     - 27,870
+     - 6,401
+     - used, with gear (below)
+   * - the same, comparator pair and latch as four fingered devices in place of 24
+     - 58 s
+     - 29,060
+     - 6,758
+     - more steps ate the gain; not used
+   * - the same, clock edges of 0.5 ns or a 200 fF clock pin
+     - 58 s
+     - 28,452
+     - 6,701
+     - nothing gained; not used
+   * - gear, reltol 1e-3, schematic cdac (for comparison)
+     - 80 s
+     - not counted
+     - not counted
+     - the cost of the drawn array on the old options
+
+The KLU solver was measured on this deck before (note 1.4) and took twice
+the iterations of Sparse. Only the figures and the supply currents are
+saved, so the saved nodes offer nothing more. The DAC drivers now use 1 um
+NMOS and 3 um PMOS fingers on up to 48 units a finger (blocks/dac_driver.sp,
+layout/cdac.py), the same drive a unit as before, which leaves 36 devices a
+side in the extraction; the drawn array grows from 6694 to 6902 um2 and the
+largest jump settles in 4.25 ns at ss_cold (signoff run signoff/cdac.toml).
+
+With the trapezoidal rule, reltol 2e-3 and the 5 ns step, one run at ss_cold
+took 372 s alone (signoff sim, nothing else running), but the whole sign-off
+run then stopped on three of the five mismatch samples at tt with 'timestep
+too small' (at 0.64, 2.14 and 10.36 us). On shortened copies of those
+decks, xmu 0.45 (a little backward Euler mixed in) carried two samples
+through but stopped the ss_cold run at 1.55 us, and an iteration limit of 40
+a step (itl4) changed neither failure: each stopped at the same instant as
+before. The gear rule of the configuration passed all of them, so adc_dc
+keeps gear with reltol 2e-3 and the 5 ns step limit, and the wider driver
+fingers. One run at ss_cold now takes 433 s alone (signoff sim, nothing
+else running), 44% over the 5-minute budget, and its codes are those of the
+earlier gear run at reltol 1e-3 but at 0 V, which sits on the 511 to 512
+transition (512 there, 511 here).
+
+What is left is the circuit's own steps: most fall in the 4 ns after each
+clock edge, where the comparator regenerates, the logic's outputs pass the
+kit buffers and the drivers switch the plates, and the 318 transistors are
+evaluated at every one of them. The budget stays open on the pending list
+(adc_dc_run_time) with this figure.
+
 2. Conversion logic
 ===================
 
@@ -380,4 +501,5 @@ plates also couple to each other (606 fF between weights 1 and 2), which
 slows the largest jump from 1.18 ns on the schematic to 4.88 ns at ss_cold,
 still within its half cycle, and raises the charge drawn from VREF. The ring
 now sits at 4.0 um pitch, which leaves 15.1 fF to VSS for 6694 um2 in place
-of 6361 um2 (note 1.5).
+of 6361 um2 (note 1.5); the wider driver fingers of note 1.6 later made it
+6902 um2.

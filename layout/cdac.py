@@ -161,8 +161,8 @@ def pcell_list():
     rows = [("unit", "cmim", f"w={UNIT_UM}u,l={UNIT_UM}u")]
     for fingers in sorted(set(driver_fingers())):
         active = active_width(fingers)
-        rows.append((f"nmos_f{fingers}", "nmos", f"w={fingers * 0.5:g}u,l=0.13u,ng={fingers}"))
-        rows.append((f"pmos_f{fingers}", "pmos", f"w={fingers * 1.5:g}u,l=0.13u,ng={fingers}"))
+        rows.append((f"nmos_f{fingers}", "nmos", f"w={fingers * NMOS_FINGER:g}u,l=0.13u,ng={fingers}"))
+        rows.append((f"pmos_f{fingers}", "pmos", f"w={fingers * PMOS_FINGER:g}u,l=0.13u,ng={fingers}"))
         rows.append((f"ptap_f{fingers}", "ptap1", f"w={tap_width(active):g}u,l=1u"))
         rows.append((f"ntap_f{fingers}", "ntap1", f"w={tap_width(active):g}u,l=1u"))
     return rows
@@ -299,14 +299,20 @@ def draw_ring(drawing, unit):
 # -----------------------------------------------------------------------------
 # Driver row
 # -----------------------------------------------------------------------------
-# Local heights above the NMOS active, which is 0.5 um tall
+# Finger widths of blocks/dac_driver.sp. Wide fingers keep the device count
+# of the extracted row low: each finger is a device in the extraction, and
+# every device costs time at every step of the converter's transient runs.
+NMOS_FINGER = 1.0
+PMOS_FINGER = 3.0
+
+# Local heights above the NMOS active, which is NMOS_FINGER tall
 VSS_RAIL   = (-1.6, -0.6)
-GATE_BAR   = (0.95, 1.15)
-OUT_Y      = 1.5
-PMOS_Y     = 2.1
-PMOS_TOP   = 3.6
-VREF_RAIL  = (4.5, 5.5)
-CHANNEL_Y  = 6.1
+GATE_BAR   = (NMOS_FINGER + 0.45, NMOS_FINGER + 0.65)
+OUT_Y      = NMOS_FINGER + 1.0
+PMOS_Y     = NMOS_FINGER + 1.6
+PMOS_TOP   = PMOS_Y + PMOS_FINGER
+VREF_RAIL  = (PMOS_TOP + 0.9, PMOS_TOP + 1.9)
+CHANNEL_Y  = VREF_RAIL[1] + 0.6
 INPUT_END  = -2.6
 
 
@@ -330,7 +336,7 @@ def draw_driver(drawing, devices, fingers, x, y, stub_top):
         left = x + strip_x(k)
         if k % 2 == 0:
             drawing.box(METAL1, left, y + VSS_RAIL[1], left + 0.16, y + 0.25)
-            drawing.box(METAL1, left, y + PMOS_Y + 0.75, left + 0.16, y + VREF_RAIL[0])
+            drawing.box(METAL1, left, y + PMOS_Y + PMOS_FINGER / 2, left + 0.16, y + VREF_RAIL[0])
         else:
             drawing.box(METAL1, left, y, left + 0.16, y + PMOS_TOP)
             drawing.centred(METAL1, left + 0.08, y + OUT_Y, 0.29, 0.29)
@@ -340,7 +346,7 @@ def draw_driver(drawing, devices, fingers, x, y, stub_top):
     # gates joined by a poly bar, contacted left of the active
     for j in range(fingers):
         left = x + 0.34 + FINGER_PITCH * j
-        drawing.box(GATPOLY, left, y + 0.68, left + 0.13, y + PMOS_Y - 0.18)
+        drawing.box(GATPOLY, left, y + NMOS_FINGER + 0.18, left + 0.13, y + PMOS_Y - 0.18)
     last_gate = x + 0.47 + FINGER_PITCH * (fingers - 1)
     drawing.box(GATPOLY, x - 0.75, y + GATE_BAR[0], last_gate, y + GATE_BAR[1])
     input_x = x - 0.6

@@ -44,34 +44,62 @@ sizing/gmid.py makes from the kit models.
 
 ## 2. Results
 
-The table gives the figures of the whole converter on transistors (schematic,
-with estimated wire loads) and of the block benches. Every figure comes from
-the whole `signoff run signoff/descentsar.toml` that `.ci/run` makes in a
-clean clone, at the three locked corners (tt: 1.2 V, 27 C; ss_cold: 1.14 V,
--40 C; ff_hot: 1.26 V, 85 C), with five fixed-seed mismatch samples of the DC
-set and twenty of the comparator.
+Every figure below comes from one whole run of
+`signoff run signoff/descentsar.toml -j 8` on this commit (2026-12-25,
+16 min, SIGNOFF OPEN), at the three locked corners (tt: 1.2 V, 27 C;
+ss_cold: 1.14 V, -40 C; ff_hot: 1.26 V, 85 C), with five fixed-seed
+mismatch samples of the DC set at tt and twenty of the comparator at each
+corner. The converter rows (adc_dc, adc_wake), dac_settle_time and
+core_settle_time simulate the drawn cdac from its extraction (capacitance
+only, 36 driver devices and the wiring capacitors a side); the other blocks
+are their schematics with junction areas and estimated wire loads.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| convert_tt, DC set at typical (adc_dc.max_dev_lsb) | at most 3 LSB | 0.75 LSB | tt | met |
-| dc_linearity, DC set at every corner | at most 3 LSB | 0.75 LSB | tt (ss_cold 0.50, ff_hot 0.52) | met on the schematic; the DAC array is not drawn yet |
-| dc_linearity_mismatch, five seeds | at most 3 LSB | 1.03 LSB | tt seed 1 | met |
-| power, VDDA and VREF at 2 MS/s (adc_dc.power_uw) | at most 40 uW | 10.2 uW | tt | met |
-| pd_current, VDDA and VREF in power-down (adc_wake.ipd_na) | at most 500 nA | 291 nA | ff_hot | met |
-| wake_time, release to the first code within 3 LSB (adc_wake.wake_ns) | at most 1000 ns | 595 ns | every corner | met |
-| wake_one_period (stretch) | at most 500 ns | 595 ns | every corner | missed |
-| cmp_offset_cm, offset change from 0.4 V to 0 V common mode | at most 1.2 mV | 1.05 mV | ff_hot seed 19 | met |
-| cmp_reset_equal, reset phases with OUTP equal to OUTN | 0 | 0 | every corner | met |
-| dac_settle_time, largest jump to 0.25 LSB, VREF included | at most 15.6 ns | 1.18 ns | ss_cold | met |
-| switch_track_error, held differential error of the switch pair | at most 0.8 mV | 0.06 mV | ff_hot | met |
-| switch_overstress, largest voltage across two device terminals | at most 1 VDDA | 1.18 VDDA | ss_cold | missed, pending |
-| offset (untrimmed, reported) | none | 0 LSB | tt (-1.5 to 3.5 LSB over seeds) | reported |
-| gain_error (untrimmed, reported) | none | 3.2 % | tt (2.8 % at ss_cold, 3.6 % at ff_hot) | reported |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| convert_tt, DC set at typical (adc_dc.max_dev_lsb) | at most 3 LSB | 0.50 LSB | tt | extracted array | met |
+| dc_linearity, DC set at every corner | at most 3 LSB | 0.50 LSB | tt, ss_cold and ff_hot alike | extracted array | met |
+| dc_linearity_mismatch, five seeds | at most 3 LSB | 0.90 LSB | tt sample 3 | extracted array | met |
+| power, VDDA and VREF at 2 MS/s (adc_dc.power_uw) | at most 40 uW | 18.8 uW | tt (16.1 ss_cold, 24.4 ff_hot) | extracted array | met |
+| pd_current, VDDA and VREF in power-down (adc_wake.ipd_na) | at most 500 nA | 308 nA | ff_hot | extracted array | met |
+| wake_time, release to the first code within 3 LSB | at most 1000 ns | 595 ns | every corner | extracted array | met |
+| wake_one_period (stretch) | at most 500 ns | 595 ns | every corner | extracted array | missed, gates nothing |
+| cmp_offset_cm, offset change from 0.4 V to 0 V common mode, 20 seeds | at most 1.2 mV | 0.825 mV | ff_hot sample 1 | schematic | met |
+| cmp_offset_cm_3sigma (stretch) | at most 1.2 mV | 0.733 mV | tt | schematic | met |
+| cmp_reset_equal, reset phases with OUTP equal to OUTN | 0 | 0 | every corner | schematic | met |
+| cmp_noise, input-referred noise, an estimate from .noise | at most 0.6 mV rms | 0.567 mV | ff_hot (0.370 ss_cold) | schematic | met; target 0.45 mV not reached at tt and ff_hot |
+| cmp_delay, 0.16 mV input, -40 C and 85 C | at most 3 ns | 2.81 ns | ss_cold at 85 C | schematic | met |
+| dac_settle_time, largest jump to 0.25 LSB, VREF included | at most 15.6 ns | 4.25 ns | ss_cold | extracted array | met |
+| core_settle_time, every jump of sar_core in hold | at most 15.6 ns | 6.45 ns | ss_cold | extracted array | met |
+| switch_track_error, held differential error of the switch pair | at most 0.8 mV | 0.373 mV | ff_hot | schematic | met |
+| switch_hold_leak, VIN 0.8 V, top plate 0 V | at most 1 nA | 0.086 nA | ff_hot | schematic | met |
+| switch_pd_current, the pair in power-down | at most 120 nA | 85.3 nA | ff_hot | schematic | met |
+| switch_overstress, largest voltage across two device terminals | at most 1 VDDA | 1.083 VDDA | ff_hot | schematic | missed, out of reach after three recorded attempts |
+| offset (untrimmed, reported) | none | 0 LSB | every corner (0 to 1.0 LSB over the seeds) | extracted array | reported |
+| gain_error (untrimmed, reported) | none | 5.10 % | tt (4.69 % ss_cold, 5.94 % ff_hot) | extracted array | reported |
+| dac_area, one drawn cdac side (reported) | none | 6902 um2 | bounding box | drawn array | reported |
 
-The gain error is the top-plate attenuation alpha (about 0.969 at tt), which
-is untrimmed. The model, the drawn DAC array, the logic bench and the flow do
-not exist yet, so their rows are not measured. Every row not met and every
-part not built yet is listed in signoff/pending, which CI prints.
+The gain error is the top-plate attenuation alpha, about 0.951 at tt on the
+extracted array against 0.969 on the schematic of the first cut (3.2 %
+gain error). The drawn array adds 15 fF from TOP to VSS, mostly from its
+dummy ring, and the larger comparator and thick-oxide switch add the rest
+(design notes 1.5 and 5.3). The end levels of +-0.75 V give codes 7 and
+1016 at tt, 9 and 1014 at ss_cold and 3 and 1020 at ff_hot, inside the
+range. The drawn side is 6902 um2 with its dummy ring, bus channels and
+driver row; its 512 units take 3461 um2 at their 2.6 um pitch, of which
+677 um2 is MIM. `signoff run signoff/cdac.toml` (SIGNOFF PASS) checks the
+drawn array alone: DRC, LVS, extraction and the settling of its largest
+jump (4.25 ns at ss_cold), and the planted layout fault.
+
+The blocks were also run at the crossings of the specified ranges (fast and
+slow devices at 85 C and 1.14 V, fast at -40 C and 1.26 V, and devices
+against passives); doc/crossings.rst holds that table. Every row met at the
+locked corners is met there as well.
+
+The model, the logic bench and the flow do not exist yet, so their rows are
+not measured. Every row not met and every part not built yet is listed in
+signoff/pending, which CI prints: switch_overstress (out of reach), the
+comparator topology (the full StrongARM drifted 7 to 18 mV, design note 4.5)
+and the adc_dc run time (section 4) among them.
 
 ## 3. Set-up
 
@@ -94,7 +122,30 @@ Run the tests:
 Both make build/venv first and install into it what the scripts and tests
 import (requirements.txt: pytest and gdstk, which brings NumPy). `make`
 also draws the DAC array into build/layout/cdac.gds. `make signoff` runs
-every bench at every corner, `make crossings` runs the block benches at the
-crossings of doc/crossings.rst, and `bash .ci/run` does all of it from a
-clean clone as CI does.
+every bench at every corner, `make -j3 crossings` runs the block benches at
+the crossings of doc/crossings.rst, and `bash .ci/run` does all of it from
+a clean clone as CI does.
+
+## 4. Benchmark
+
+One adc_dc run at ss_cold (`signoff sim signoff/descentsar.toml adc_dc
+--corner ss_cold --samples 0`), the whole DC set of 24 frames, against the
+plan's budget of 5 minutes:
+
+| Deck and blocks | Wall time | How it was run |
+|---|---|---|
+| schematic array, configuration's gear at reltol 1e-4 | 482 s | alone |
+| schematic array, reltol 1e-3 in the deck | 457 s | beside other runs |
+| extracted array (112 driver devices for both sides), reltol 1e-3 | 601 s | beside other runs |
+| extracted array, trapezoidal rule, reltol 2e-3, 5 ns step limit | 369 s | ngspice on a copy of the run folder, beside other runs |
+| the same with wide driver fingers (72 driver devices) | 372 s | alone; the rule stopped three mismatch samples of the whole run, so it was not kept |
+| wide driver fingers, gear, reltol 2e-3, 5 ns step limit | 433 s | alone; the present deck |
+
+The budget is not met: 433 s is 44 % over it, and the item adc_dc_run_time
+stays on the pending list. Design note 1.6 gives the four-frame trials
+behind each change (step limit, tolerance, integration rule, KLU, the
+logic's edges, the clock pin, fingered devices) with their iterations and
+steps, and what each gave. The levels, frames and units simulated are
+unchanged.
+
 
