@@ -26,6 +26,7 @@ $(VENV)/ready: requirements.txt
 
 include rtl/Makefile.inc
 include layout/Makefile.inc
+include flow/Makefile.inc
 
 # -----------------------------------------------------------------------------
 # Generated netlists and bench inputs

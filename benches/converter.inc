@@ -34,8 +34,8 @@ Rinn   inn_source   VINN 50
 * ------------------------------
 Xcore VDDA VREF VSS VINP VINN track_a pd_pin cmpclk_a dp0_a dp1_a dp2_a dp3_a dp4_a dp5_a dp6_a dp7_a dp8_a dp9_a dn0_a dn1_a dn2_a dn3_a dn4_a dn5_a dn6_a dn7_a dn8_a dn9_a outp outn sar_core
 
-Actrl_in [clk_pin pd_pin outp outn] [clk pd cmp_p cmp_n] to_logic
-Actrl [clk pd cmp_p cmp_n]
+Actrl_in [clk_pin pd_pin outp] [clk pd cmp_p] to_logic
+Actrl [clk pd cmp_p]
 + [track cmpclk dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 +  d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_valid] ctrl
 Actrl_out [track cmpclk dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0

@@ -240,6 +240,48 @@ a folder and a project path that both hold capitals. The sign-off benches
 are not affected, because signoff copies the logic into each run folder
 under a lowercase name.
 
+2.4 The comparator's second output was read by nothing
+------------------------------------------------------
+
+Verilator's lint (-Wall) flagged cmp_n as unused, because every decision is
+taken from cmp_p and DN is its complement. The NOR SR latch gives
+complementary outputs, and taking DN from the same bit switches exactly one
+side even on a latch left undecided, so cmp_n was removed from sar_ctrl, its
+co-simulation wrapper and the d_cosim port lists. OUTN is still buffered
+inside sar_core, so the comparator's load is unchanged, and adc_wake at tt
+gave the same 595 ns and settled code as before the change.
+
+2.5 Lint warned on the clock-gate latch
+---------------------------------------
+
+Verilator treats a latch as combinational logic and warned on the
+non-blocking assignments in the comparator clock gate. They are blocking
+assignments now, with the same behaviour in Icarus and the co-simulation.
+The kit has no latch with a reset, so synthesis builds gate_enable from
+sg13g2_dlhq_1 with PD in its gate. Raising PD while CLK is high therefore
+cuts that CMPCLK pulse short, which is harmless in power-down.
+
+2.6 Testbench traps
+-------------------
+
+In Icarus 13, $isunknown() on the result of a function call returned 1 even
+for a known value, so the reset test checks a wire. Checks made in the same
+time step as a PD or clock edge read the values from before the edge, so
+the bench samples 1 ps later.
+
+2.7 The flow's density rules
+----------------------------
+
+The kit's maximal KLayout deck reported 15 density violations on the routed
+sar_ctrl (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2, global
+and 800 um window). These rules hold for a finished chip, which a 147 um
+block without fill cannot meet. flow/run_flow.py runs the deck with
+densityRules=false, a waiver recorded here, and every other rule of the deck
+is checked and clean. The locked row logic_power names no corners, so the
+flow bench runs once at each of the three corners of a sign-off run, three
+identical flows of about 3 minutes.
+
+
 3. Bootstrapped switch
 ======================
 
@@ -503,3 +545,29 @@ still within its half cycle, and raises the charge drawn from VREF. The ring
 now sits at 4.0 um pitch, which leaves 15.1 fF to VSS for 6694 um2 in place
 of 6361 um2 (note 1.5); the wider driver fingers of note 1.6 later made it
 6902 um2.
+
+6. Model
+========
+
+6.1 The noise deck failed on a mismatch sample
+----------------------------------------------
+
+The model takes the comparator's noise from the deck of cmp_noise, which
+needs a balanced latch at equal inputs. A mismatch sample leaves the latch
+decided there, so its operating-point check failed and stopped the second
+sample. The model's noise deck uses the run's header with the mismatch
+library sections replaced by the plain ones, so the noise is that of the
+nominal devices at the corner of the run.
+
+6.2 The model's gain is 0.6% high
+---------------------------------
+
+On the DC set at tt, model_agree differed from the transistors by up to 5
+codes, growing linearly from 0 at mid-scale to 5 at +-0.75 V. The model's
+alpha is 0.9447 from the steps of each weight switched alone on a mid-scale
+search path, against about 0.951 from the transistors' end codes. At full
+scale the top plates sit elsewhere on the nonlinear junction and gate
+capacitance of the switch and the comparator, and the sampler's held gain
+is not modelled. model_agreement stays open until the model takes the held
+transfer of the switch pair (model_sampler_sine) or steps measured on the
+end paths.

@@ -7,8 +7,9 @@
 module sar_ctrl (
     input  logic       clk,
     input  logic       pd,
+    // OUTN is not taken: the NOR SR latch gives complementary outputs, and
+    // DN from ~cmp_p switches exactly one side even on an undecided latch.
     input  logic       cmp_p,
-    input  logic       cmp_n,
     output logic       track,
     output logic       cmpclk,
     output logic [9:0] dp,
@@ -84,11 +85,13 @@ module sar_ctrl (
 
     assign gate_request = running && cycle >= 4'd3 && cycle <= 4'd13;
 
+    // Blocking assignments, because Verilator runs a latch as combinational
+    // logic and warns on a non-blocking one.
     always_latch
         if (pd)
-            gate_enable <= 1'b0;
+            gate_enable = 1'b0;
         else if (!clk)
-            gate_enable <= gate_request;
+            gate_enable = gate_request;
 
     assign cmpclk = clk & gate_enable;
 

@@ -9,7 +9,7 @@
 // first node of each port is its most significant bit.
 //
 //   bracket position  vector bit       signal
-//   in   0..3         in_bus[3:0]      clk, pd, cmp_p, cmp_n
+//   in   0..2         in_bus[2:0]      clk, pd, cmp_p
 //   out  0            out_bus[21]      track
 //   out  1            out_bus[20]      cmpclk
 //   out  2..11        out_bus[19:10]   dp[9] .. dp[0]
@@ -18,16 +18,15 @@
 //   out  32           code_bus[0]      valid
 
 module sar_ctrl_cosim (
-    input  logic [3:0]  in_bus,
+    input  logic [2:0]  in_bus,
     output logic [21:0] out_bus,
     output logic [10:0] code_bus
 );
 
     sar_ctrl core (
-        .clk    (in_bus[3]),
-        .pd     (in_bus[2]),
-        .cmp_p  (in_bus[1]),
-        .cmp_n  (in_bus[0]),
+        .clk    (in_bus[2]),
+        .pd     (in_bus[1]),
+        .cmp_p  (in_bus[0]),
         .track  (out_bus[21]),
         .cmpclk (out_bus[20]),
         .dp     (out_bus[19:10]),

@@ -20,15 +20,14 @@ vcmp  cmpp_a 0 pwl(0 0
 + 1020.525n 0 1020.625n 1.2  1051.775n 1.2 1051.875n 0
 + 1083.025n 0 1083.125n 1.2  1145.525n 1.2 1145.625n 0
 + 1176.775n 0 1176.875n 1.2)
-bcmpn cmpn_a 0 v = 1.2 - v(cmpp_a)
 
 * =============================================================================
 * Logic
 * =============================================================================
 
-ain [clk_a pd_a cmpp_a cmpn_a] [clk pd cmp_p cmp_n] to_digital
+ain [clk_a pd_a cmpp_a] [clk pd cmp_p] to_digital
 
-actrl [clk pd cmp_p cmp_n]
+actrl [clk pd cmp_p]
 + [track cmpclk
 +  dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 +  dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0

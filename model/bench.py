@@ -1,0 +1,114 @@
+#!/usr/bin/env python3
+# =============================================================================
+# bench.py   command benches model and model_agree
+# =============================================================================
+
+import argparse
+import json
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import blocks  # noqa: E402
+import converter  # noqa: E402
+from search import JUMPS  # noqa: E402
+from spectrum import SpectrumError  # noqa: E402
+
+LSB = 0.8 / 512
+
+
+def describe(parameters):
+    """Lines for the run log; none holds an equals sign, so none reads as a figure."""
+    mv = lambda values: " ".join(f"{1e3 * value:8.3f}" for value in values)
+    lines = [
+        f"* model parameters at {parameters.temp_k - 273.15:g} C, from sar_core and the comparator in this run",
+        f"* jumps (units)            {' '.join(f'{jump:8d}' for jump in JUMPS)}",
+        f"* P steps (mV)             {mv(parameters.steps_p)}",
+        f"* N steps (mV)             {mv(parameters.steps_n)}",
+        f"* P steps pull TOPN (mV)   {mv(parameters.cross_p)}",
+        f"* N steps pull TOPP (mV)   {mv(parameters.cross_n)}",
+        f"* alpha P {parameters.alpha(parameters.steps_p):.5f}, alpha N {parameters.alpha(parameters.steps_n):.5f}",
+        f"* held top plates at 0.4 V input (V)  P {parameters.held_p:.6f}  N {parameters.held_n:.6f}",
+        f"* comparator common mode (V)   {' '.join(f'{cm:8.3f}' for cm in parameters.offset_cm)}",
+        f"* comparator offset (mV)       {mv(parameters.offset)}",
+        f"* comparator noise from .noise, an estimate (mV rms)  {mv(parameters.noise_rms)} at 0 V and 0.4 V",
+        f"* unit capacitor {parameters.unit_f * 1e15:.4f} fF",
+        f"* top plates (pF)  P {parameters.ctop_p * 1e12:.4f}  N {parameters.ctop_n * 1e12:.4f}"
+        f"  kT/C (uV rms)  P {1e6 * parameters.ktc_rms(parameters.ctop_p):.1f}  N {1e6 * parameters.ktc_rms(parameters.ctop_n):.1f}",
+    ]
+    return lines
+
+
+def save(folder, parameters, codes, name):
+    record = {key: (value.tolist() if isinstance(value, np.ndarray) else value) for key, value in vars(parameters).items()}
+    (folder / f"{name}_parameters.json").write_text(json.dumps(record, indent=1))
+    np.savetxt(folder / f"{name}_codes.txt", codes, fmt="%d")
+
+
+# -----------------------------------------------------------------------------
+# Sine test
+# -----------------------------------------------------------------------------
+def bench_model(run):
+    start = time.monotonic()
+    parameters = blocks.measure(run)
+    simulated = time.monotonic() - start
+    sndr, sfdr, codes = converter.sine_test(parameters)
+    save(run.folder, parameters, codes, "model")
+    for line in describe(parameters):
+        print(line)
+    print(f"* sine of {converter.input_frequency() / 1e3:.2f} kHz at -1 dBFS, 4096 samples, fixed noise seed")
+    print(f"* block runs took {simulated:.0f} s and the model {time.monotonic() - start - simulated:.1f} s")
+    print(f"sndr_db = {sndr:.3f}")
+    print(f"sfdr_db = {sfdr:.3f}")
+
+
+# -----------------------------------------------------------------------------
+# Agreement with the transistors on the DC set
+# -----------------------------------------------------------------------------
+def bench_model_agree(run):
+    sys.path.insert(0, str(blocks.ROOT / "benches"))
+    import adc_dc_post
+
+    decks = {"dc_set": blocks.dc_set_deck(run), **blocks.block_decks(run)}
+    results = blocks.run_decks(run.folder, decks, jobs=2)
+    parameters = blocks.parameters_from(run, results)
+    try:
+        _, pairs = adc_dc_post.figures(run.folder / adc_dc_post.RECORD_NAME)
+    except adc_dc_post.RecordError as error:
+        raise blocks.BlockError(f"DC set: {error}") from None
+
+    levels = np.array([level for level, _ in pairs[1:]])
+    transistors = np.array([code for _, code in pairs[1:]])
+    model = converter.convert(converter.COMMON_MODE + levels / 2, converter.COMMON_MODE - levels / 2, parameters, noise=False)
+    difference = model - transistors
+    save(run.folder, parameters, model, "model_agree")
+    for line in describe(parameters):
+        print(line)
+    print("* level (V)  transistors  model  difference (LSB), warm-up frame left out")
+    for level, measured, modelled, diff in zip(levels, transistors, model, difference):
+        print(f"* {level:+.6f}  {measured:5d}  {modelled:5d}  {diff:+d}")
+    print(f"max_diff_lsb = {np.abs(difference).max():d}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="The model's command benches, run through signoff")
+    parser.add_argument("bench", choices=["model", "model_agree"])
+    arguments = parser.parse_args()
+    try:
+        run = blocks.Run.from_environment()
+        if arguments.bench == "model":
+            bench_model(run)
+        else:
+            bench_model_agree(run)
+    except (blocks.BlockError, SpectrumError) as error:
+        print(f"Error: {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

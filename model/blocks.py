@@ -1,0 +1,458 @@
+# =============================================================================
+# blocks.py   block runs that set the model's parameters
+# =============================================================================
+
+import math
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from search import JUMPS, UNITS, convert, ideal_steps
+
+ROOT = Path(__file__).resolve().parents[1]
+BOLTZMANN = 1.380649e-23
+PERIOD = 31.25e-9
+OFFSET_COMMON_MODES = (0.4, 0.3, 0.2, 0.1, 0.0)
+RESULT = re.compile(r"^result\s+(\w+)\s+(\S+)\s*$")
+
+
+class BlockError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Run environment
+# -----------------------------------------------------------------------------
+@dataclass
+class Run:
+    """Where the decks of one corner and sample are written and what they include."""
+
+    folder: Path
+    header: Path
+    netlist: Path
+    temp: float
+    vref: float
+    vddd: float
+
+    @classmethod
+    def from_environment(cls):
+        names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VREF", "SIGNOFF_VDDD"]
+        if missing := [name for name in names if not os.environ.get(name)]:
+            raise BlockError(f"not set: {', '.join(missing)}; run the bench through signoff")
+        run = cls(
+            folder=Path(os.environ["SIGNOFF_DIR"]),
+            header=Path(os.environ["SIGNOFF_HEADER"]),
+            netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+            temp=float(os.environ["SIGNOFF_TEMP"]),
+            vref=float(os.environ["SIGNOFF_VREF"]),
+            vddd=float(os.environ["SIGNOFF_VDDD"]),
+        )
+        for path in (run.header, run.netlist):
+            if not path.is_file():
+                raise BlockError(f"{path}: no such file")
+        return run
+
+    def nominal_header(self):
+        """The run's header with the mismatch sections of the kit's libraries swapped for plain ones."""
+        lines = []
+        for line in self.header.read_text().splitlines():
+            if line.lower().startswith(".lib") and line.endswith("_mismatch"):
+                line = line.removesuffix("_mismatch")
+            lines.append(line)
+        path = self.folder / "header_nominal.spice"
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def preamble(self, title, header=None):
+        stdcells = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+        return "\n".join([
+            title,
+            f".include {header or self.header}",
+            f".include {self.netlist}",
+            f".include {stdcells}",
+            "",
+        ])
+
+
+def deck_body(path):
+    """A bench deck without its title line, the lines up to its .control section."""
+    lines = Path(path).read_text().splitlines()[1:]
+    if not any(line.strip().lower() == ".control" for line in lines):
+        raise BlockError(f"{path}: no .control section")
+    body = []
+    for line in lines:
+        if line.strip().lower() == ".control":
+            break
+        if line.strip().lower().startswith(".include"):
+            continue
+        body.append(line)
+    return "\n".join(body)
+
+
+def control_section(path):
+    """The .control section of a bench deck, both markers included."""
+    text = Path(path).read_text()
+    match = re.search(r"^\.control\s*$.*?^\.endc\s*$", text, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise BlockError(f"{path}: no .control section")
+    return match.group(0)
+
+
+def sar_core_definition():
+    """blocks/sar_core.sp without its includes, since the run's netlist holds the blocks."""
+    lines = (ROOT / "blocks/sar_core.sp").read_text().splitlines()
+    return "\n".join(line for line in lines if not line.strip().lower().startswith(".include"))
+
+
+# -----------------------------------------------------------------------------
+# Running ngspice
+# -----------------------------------------------------------------------------
+def run_deck(folder, name, text):
+    """Runs one deck and returns its 'result NAME VALUE' lines as a dict."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as output:
+        process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    lines = log.read_text(errors="replace").splitlines()
+    problems = [line for line in lines if re.search(r"\berror\b|interrupted|singular|timestep too small|not available", line, re.IGNORECASE)]
+    if process.returncode != 0 or problems:
+        detail = problems[0] if problems else f"exit status {process.returncode}"
+        raise BlockError(f"{log}: {detail}")
+    results = {}
+    for line in lines:
+        if match := RESULT.match(line.strip()):
+            value = float(match.group(2))
+            if not math.isfinite(value):
+                raise BlockError(f"{log}: {match.group(1)} is {match.group(2)}")
+            results[match.group(1)] = value
+    return results
+
+
+def run_decks(folder, decks, jobs=2):
+    """Runs {name: text} decks, at most `jobs` at a time."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {name: pool.submit(run_deck, folder, name, text) for name, text in decks.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def expect(results, name, keys):
+    if missing := [key for key in keys if key not in results]:
+        raise BlockError(f"deck {name} printed no {', '.join(missing)}")
+    return np.array([results[key] for key in keys])
+
+
+# -----------------------------------------------------------------------------
+# DAC steps on sar_core in hold
+# -----------------------------------------------------------------------------
+# The comparator's first evaluation after hold moves both top plates by about
+# a millivolt, and the ones after it by microvolts, so the held values are
+# taken after that evaluation and the first weight is switched a cycle later.
+# Each weight is switched at the falling clock edge of cycle 5 + 2k on the
+# side that the search picks for a differential input just above zero, so
+# every step is taken at about the top-plate voltages where a conversion near
+# mid-scale uses it. The second run takes the mirror path, so the two runs
+# give every weight of both sides.
+def search_path(first_side):
+    """Side switched by each decision on the path of a mid-scale input."""
+    decisions, _ = convert(1e-4 if first_side == "p" else -1e-4, ideal_steps(alpha=0.95), ideal_steps(alpha=0.95))
+    return ["p" if high else "n" for high in decisions[:-1, 0]]
+
+
+def core_deck(run, first_side, max_step="1n"):
+    weights = len(JUMPS)
+    path = search_path(first_side)
+    times = [(7.5 + 2 * k) * PERIOD for k in range(weights)]
+    stop = (7 + 2 * weights) * PERIOD + 1e-9
+    sources, pins = [], {}
+    for k in range(weights):
+        side = path[k]
+        name = f"d{side}{k + 1}"
+        edge = times[k]
+        sources.append(f"V{name} {name}_source VSS pwl(0 0 {edge * 1e9:.4f}n 0 {edge * 1e9 + 0.1:.4f}n {{vddd}})")
+        sources.append(f"R{name} {name}_source {name}_pin 50")
+        pins[name] = f"{name}_pin"
+    dp = " ".join(pins.get(f"dp{k + 1}", "low_pin") for k in range(weights))
+    dn = " ".join(pins.get(f"dn{k + 1}", "low_pin") for k in range(weights))
+    measures = [
+        f"meas tran vp_reset find v(xcore.topp) at={6 * PERIOD - 0.3e-9:.6e}",
+        f"meas tran vn_reset find v(xcore.topn) at={6 * PERIOD - 0.3e-9:.6e}",
+        'echo "result vp_reset $&vp_reset"',
+        'echo "result vn_reset $&vn_reset"',
+    ]
+    for n in range(weights + 1):
+        when = (7 + 2 * n) * PERIOD - 0.3e-9
+        measures.append(f"meas tran vp{n} find v(xcore.topp) at={when:.6e}")
+        measures.append(f"meas tran vn{n} find v(xcore.topn) at={when:.6e}")
+        measures.append(f'echo "result vp{n} $&vp{n}"')
+        measures.append(f'echo "result vn{n} $&vn{n}"')
+    return run.preamble(f"model: DAC steps of sar_core in hold, pattern {first_side}") + f"""
+{sar_core_definition()}
+
+.param ramp=10n
+Vss    VSS          0   0
+Vvdda  vdda_source  VSS pwl(0 0 {{ramp}} {{vdd}})
+Rvdda  vdda_source  VDDA 0.5
+Vvref  vref_source  VSS pwl(0 0 {{ramp}} {{vref}})
+Rvref  vref_source  VREF 10
+
+Vpd    pd_source    VSS pwl(0 0 {{ramp}} {{vddd}} 20n {{vddd}} 20.1n 0)
+Rpd    pd_source    pd_pin 50
+Vtrack track_source VSS pwl(0 0 62.5n 0 62.6n {{vddd}} 171.875n {{vddd}} 171.975n 0)
+Rtrack track_source track_pin 50
+Vclk   clk_source   VSS pulse(0 {{vddd}} 187.5n 0.1n 0.1n 15.525n 31.25n)
+Rclk   clk_source   clk_pin 50
+Vlow   low_source   VSS 0
+Rlow   low_source   low_pin 50
+{chr(10).join(sources)}
+
+Vinp   inp_source   VSS 0.4
+Vinn   inn_source   VSS 0.4
+Rinp   inp_source   VINP 50
+Rinn   inn_source   VINN 50
+
+Xcore VDDA VREF VSS VINP VINN track_pin pd_pin clk_pin
++ {dp}
++ {dn}
++ outp outn sar_core
+
+.control
+set num_threads=1
+save v(xcore.topp) v(xcore.topn)
+tran 0.1n {stop * 1e9:.4f}n 0 {max_step} uic
+{chr(10).join(measures)}
+.endc
+.end
+"""
+
+
+def steps_from_patterns(results_p, results_n):
+    """Per-side steps, their pull on the other plate (volts) and held top plates."""
+    weights = len(JUMPS)
+    steps = {"p": np.zeros(weights), "n": np.zeros(weights)}
+    cross = {"p": np.zeros(weights), "n": np.zeros(weights)}
+    for first_side, results in (("p", results_p), ("n", results_n)):
+        path = search_path(first_side)
+        vp = expect(results, f"core_{first_side}", [f"vp{n}" for n in range(weights + 1)])
+        vn = expect(results, f"core_{first_side}", [f"vn{n}" for n in range(weights + 1)])
+        for k in range(weights):
+            side = path[k]
+            own, other = (vp, vn) if side == "p" else (vn, vp)
+            steps[side][k] = own[k] - own[k + 1]
+            cross[side][k] = other[k] - other[k + 1]
+    held_p = (results_p["vp0"] + results_n["vp0"]) / 2
+    held_n = (results_p["vn0"] + results_n["vn0"]) / 2
+    return steps["p"], steps["n"], cross["p"], cross["n"], held_p, held_n
+
+
+# -----------------------------------------------------------------------------
+# Unit capacitor of the kit
+# -----------------------------------------------------------------------------
+# 512 units in parallel average the mismatch draw of the run.
+def unit_deck(run, units=UNITS):
+    lines = [f"XCu{index} top 0 cap_cmim w=1.15u l=1.15u" for index in range(units)]
+    return run.preamble("model: mean cap_cmim unit of 1.15 um") + f"""
+Vtest top 0 dc 0 ac 1
+{chr(10).join(lines)}
+
+.control
+set num_threads=1
+ac lin 1 1meg 1meg
+let unit = -imag(i(vtest)) / (2 * pi * 1e6) / {units}
+echo "result unit_f $&unit"
+.endc
+.end
+"""
+
+
+# -----------------------------------------------------------------------------
+# Comparator offset against common mode
+# -----------------------------------------------------------------------------
+# The circuit of benches/cmp_offset.sp, with its search run at more common
+# modes and without the clocked run.
+def offset_deck(run, common_modes=OFFSET_COMMON_MODES):
+    values = "\n".join(f"let cmlist[{index}] = {cm}" for index, cm in enumerate(common_modes))
+    count = len(common_modes)
+    return run.preamble("model: comparator offset against common mode") + f"""
+{deck_body(ROOT / "benches/cmp_offset.sp")}
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+let cmlist = vector({count})
+{values}
+let icm = 0
+repeat {count}
+  let cm = cmlist[icm]
+  alter vcmp dc = $&cm
+  alter vcmn dc = $&cm
+  alter @vsqp[pulse] = [ 0 0 0 10p 10p 31.2n 62.5n ]
+  alter @vsqn[pulse] = [ 0 0 0 10p 10p 31.2n 62.5n ]
+  let d = 0
+  let step = 25.6m
+  repeat 12
+    let dhalf = d / 2
+    let dneg  = -d / 2
+    alter vdp dc = $&dhalf
+    alter vdn dc = $&dneg
+    tran 20p 17n 0 50p
+    meas tran vop find v(outp) at=17n
+    meas tran von find v(outn) at=17n
+    set run = $curplot
+    setplot const
+    let high = {{$run}}.vop - {{$run}}.von
+    if high > 0
+      let d = d - step
+    else
+      let d = d + step
+    end
+    let step = step / 2
+    destroy $run
+    setplot const
+  end
+  echo "result vos$&icm $&d"
+  let icm = icm + 1
+end
+.endc
+.end
+"""
+
+
+# -----------------------------------------------------------------------------
+# Comparator noise, an estimate from .noise
+# -----------------------------------------------------------------------------
+# benches/cmp_noise.sp as it stands, which prints its noise at 0.4 V and 0 V.
+# It runs without mismatch, because its operating point needs a balanced
+# latch and a mismatch sample leaves the latch decided at equal inputs.
+def noise_deck(run):
+    control = control_section(ROOT / "benches/cmp_noise.sp")
+    control = control.replace('echo "noise_cm04_mv = $&noise04_mv"', 'echo "result noise_cm04_mv $&noise04_mv"')
+    control = control.replace('echo "noise_cm0_mv = $&noise0_mv"', 'echo "result noise_cm0_mv $&noise0_mv"')
+    control = control.replace('echo "op_failures = $&bad"', 'echo "result op_failures $&bad"')
+    if control.count("echo \"result ") != 3:
+        raise BlockError("benches/cmp_noise.sp no longer prints noise_cm04_mv, noise_cm0_mv and op_failures")
+    return run.preamble("model: comparator noise from .noise", run.nominal_header()) + f"""
+{deck_body(ROOT / "benches/cmp_noise.sp")}
+
+{control}
+.end
+"""
+
+
+# -----------------------------------------------------------------------------
+# All parameters of one corner and sample
+# -----------------------------------------------------------------------------
+@dataclass
+class Parameters:
+    """What the model takes from the blocks, in volts, farads and kelvin."""
+
+    steps_p: np.ndarray
+    steps_n: np.ndarray
+    cross_p: np.ndarray
+    cross_n: np.ndarray
+    held_p: float
+    held_n: float
+    offset_cm: np.ndarray
+    offset: np.ndarray
+    noise_cm: np.ndarray
+    noise_rms: np.ndarray
+    ctop_p: float
+    ctop_n: float
+    temp_k: float
+    vref: float
+    unit_f: float = 0.0
+    notes: list = field(default_factory=list)
+
+    def alpha(self, steps):
+        return steps.sum() / (self.vref * (UNITS - 1) / UNITS)
+
+    def ktc_rms(self, ctop):
+        return math.sqrt(BOLTZMANN * self.temp_k / ctop)
+
+
+def block_decks(run):
+    return {
+        "core_p": core_deck(run, "p"),
+        "core_n": core_deck(run, "n"),
+        "offset": offset_deck(run),
+        "noise": noise_deck(run),
+        "unit": unit_deck(run),
+    }
+
+
+def measure(run, jobs=2):
+    return parameters_from(run, run_decks(run.folder, block_decks(run), jobs=jobs))
+
+
+def parameters_from(run, results):
+    steps_p, steps_n, cross_p, cross_n, held_p, held_n = steps_from_patterns(results["core_p"], results["core_n"])
+    if np.any(steps_p <= 0) or np.any(steps_n <= 0):
+        raise BlockError(f"a DAC step is not positive: P {steps_p}, N {steps_n}")
+
+    offsets = expect(results["offset"], "offset", [f"vos{index}" for index in range(len(OFFSET_COMMON_MODES))])
+    order = np.argsort(OFFSET_COMMON_MODES)
+
+    noise = results["noise"]
+    if expect(noise, "noise", ["op_failures"])[0] != 0:
+        raise BlockError("cmp_noise: the metastable operating point failed, so no noise estimate")
+    noise_mv = expect(noise, "noise", ["noise_cm0_mv", "noise_cm04_mv"])
+
+    unit_f = expect(results["unit"], "unit", ["unit_f"])[0]
+    switched = (UNITS - 1) * unit_f
+    return Parameters(
+        steps_p=steps_p,
+        steps_n=steps_n,
+        cross_p=cross_p,
+        cross_n=cross_n,
+        held_p=held_p,
+        held_n=held_n,
+        offset_cm=np.array(OFFSET_COMMON_MODES)[order],
+        offset=offsets[order],
+        noise_cm=np.array([0.0, 0.4]),
+        noise_rms=noise_mv * 1e-3,
+        ctop_p=run.vref * switched / steps_p.sum(),
+        ctop_n=run.vref * switched / steps_n.sum(),
+        temp_k=run.temp + 273.15,
+        vref=run.vref,
+        unit_f=unit_f,
+    )
+
+
+# -----------------------------------------------------------------------------
+# DC set on transistors
+# -----------------------------------------------------------------------------
+# benches/adc_dc.sp with its includes spliced in, and the logic's compiled
+# model linked into the run folder under a lower-case name, because ngspice
+# lowers the case of the deck's paths.
+def dc_set_deck(run):
+    logic = ROOT / "build/rtl/sar_ctrl.vvp"
+    if not logic.is_file():
+        raise BlockError(f"{logic}: no compiled logic; run make rtl")
+    link = run.folder / "sar_ctrl.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(logic)
+
+    converter_text = (ROOT / "benches/converter.inc").read_text()
+    if "$ROOT/build/rtl/sar_ctrl.vvp" not in converter_text:
+        raise BlockError("benches/converter.inc no longer loads $ROOT/build/rtl/sar_ctrl.vvp")
+    converter_text = converter_text.replace("$ROOT/build/rtl/sar_ctrl.vvp", "./sar_ctrl.vvp")
+    converter_text = "\n".join(line for line in converter_text.splitlines() if not line.strip().lower().startswith(".include"))
+
+    return run.preamble("model: the DC set of adc_dc on transistors") + f"""
+{sar_core_definition()}
+
+{(ROOT / "benches/adc_dc_input.inc").read_text()}
+
+{deck_body(ROOT / "benches/adc_dc.sp")}
+
+{converter_text}
+
+{control_section(ROOT / "benches/adc_dc.sp")}
+.end
+"""

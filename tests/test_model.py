@@ -1,0 +1,167 @@
+# ----------------------------------------------------------------------------
+# test_model.py   known answers for the converter model and its FFT
+# ----------------------------------------------------------------------------
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import blocks  # noqa: E402
+import converter  # noqa: E402
+import search  # noqa: E402
+from spectrum import CYCLES, RECORD, SpectrumError, coherent_sine, sndr_sfdr  # noqa: E402
+
+LSB = 0.8 / 512
+
+
+def ideal_parameters(alpha=1.0, offset=0.0, noise=0.0):
+    steps = search.ideal_steps(0.8, alpha)
+    zeros = np.zeros(len(search.JUMPS))
+    return blocks.Parameters(
+        steps_p=steps, steps_n=steps.copy(), cross_p=zeros, cross_n=zeros.copy(),
+        held_p=0.4, held_n=0.4,
+        offset_cm=np.array([0.0, 0.4]), offset=np.array([offset, offset]),
+        noise_cm=np.array([0.0, 0.4]), noise_rms=np.array([noise, noise]),
+        ctop_p=1.2e-12, ctop_n=1.2e-12, temp_k=300.0, vref=0.8,
+    )
+
+
+# ----------------------------------------------------------------------------
+# Spectrum
+# ----------------------------------------------------------------------------
+def test_harmonic_sets_sfdr_and_sndr():
+    record = coherent_sine(1.0) + 1e-3 * coherent_sine(1.0, cycles=3 * CYCLES % RECORD)
+    sndr, sfdr = sndr_sfdr(record)
+    assert sfdr == pytest.approx(60.0, abs=0.01)
+    assert sndr == pytest.approx(60.0, abs=0.01)
+
+
+def test_white_noise_sets_sndr():
+    rng = np.random.default_rng(7)
+    record = coherent_sine(1.0) + rng.normal(0, 1e-3, RECORD)
+    sndr, _ = sndr_sfdr(record)
+    expected = 10 * np.log10(0.5 / 1e-6)
+    assert sndr == pytest.approx(expected, abs=0.3)
+
+
+def test_dc_is_not_noise():
+    plain = sndr_sfdr(coherent_sine(1.0) + 1e-3 * coherent_sine(1.0, cycles=11))
+    shifted = sndr_sfdr(coherent_sine(1.0) + 1e-3 * coherent_sine(1.0, cycles=11) + 0.7)
+    assert shifted == pytest.approx(plain, abs=1e-6)
+
+
+def test_wrong_bin_and_garbled_records_fail():
+    with pytest.raises(SpectrumError):
+        sndr_sfdr(coherent_sine(1.0), cycles=CYCLES + 1)
+    broken = coherent_sine(1.0)
+    broken[100] = np.nan
+    with pytest.raises(SpectrumError):
+        sndr_sfdr(broken)
+    with pytest.raises(SpectrumError):
+        sndr_sfdr(coherent_sine(1.0)[:-1])
+    with pytest.raises(SpectrumError):
+        sndr_sfdr(coherent_sine(1.0), cycles=RECORD // 2)
+
+
+# ----------------------------------------------------------------------------
+# Converter
+# ----------------------------------------------------------------------------
+def test_ideal_converter_reaches_ten_bits():
+    sndr, sfdr, codes = converter.sine_test(ideal_parameters(), noise=False)
+    assert sndr == pytest.approx(6.02 * 10 + 1.76 - 1.0, abs=0.5)
+    assert sfdr > 70
+    assert codes.min() >= 0 and codes.max() <= 1023
+
+
+def test_comparator_noise_costs_what_it_adds():
+    quiet, _, _ = converter.sine_test(ideal_parameters(), noise=False)
+    noisy, _, _ = converter.sine_test(ideal_parameters(noise=0.6e-3))
+    signal = (0.8 * 10 ** (-1 / 20) / LSB) ** 2 / 2
+    expected = 10 * np.log10(signal / (signal / 10 ** (quiet / 10) + (0.6e-3 / LSB) ** 2))
+    assert noisy == pytest.approx(expected, abs=0.4)
+
+
+def test_offset_sign_and_gain_from_alpha():
+    mid = converter.convert([0.4], [0.4], ideal_parameters(), noise=False)[0]
+    raised = converter.convert([0.4], [0.4], ideal_parameters(offset=10 * LSB), noise=False)[0]
+    assert mid - raised == pytest.approx(10, abs=1)
+    span = converter.convert([0.775, 0.025], [0.025, 0.775], ideal_parameters(alpha=0.95), noise=False)
+    assert (span[0] - span[1]) * LSB / 1.5 == pytest.approx(1 / 0.95, abs=0.003)
+
+
+def test_sides_agree_with_differential_search():
+    levels = np.random.default_rng(3).uniform(-0.78, 0.78, 4001)
+    steps = search.ideal_steps(0.8, 0.96)
+    _, expected = search.convert(levels, steps, steps)
+    _, codes = search.convert_sides(0.4 + levels / 2, 0.4 - levels / 2, steps, steps)
+    assert np.array_equal(codes, expected)
+
+
+def test_cross_pull_lowers_the_other_plate():
+    steps = search.ideal_steps(0.8, 1.0)
+    pull = np.full(len(search.JUMPS), 0.5 * LSB)
+    _, plain = search.convert_sides([0.45], [0.35], steps, steps)
+    _, pulled = search.convert_sides([0.45], [0.35], steps, steps, cross_p=pull)
+    assert pulled[0] > plain[0]
+
+
+# ----------------------------------------------------------------------------
+# Block results
+# ----------------------------------------------------------------------------
+def pattern_results(steps_p, steps_n, pull=0.0):
+    results = {}
+    for first_side in ("p", "n"):
+        vp, vn = [0.4], [0.4]
+        for k, side in enumerate(blocks.search_path(first_side)):
+            if side == "p":
+                vp.append(vp[-1] - steps_p[k])
+                vn.append(vn[-1] - pull)
+            else:
+                vn.append(vn[-1] - steps_n[k])
+                vp.append(vp[-1])
+        results[first_side] = {**{f"vp{n}": value for n, value in enumerate(vp)},
+                               **{f"vn{n}": value for n, value in enumerate(vn)}}
+    return results
+
+
+def test_steps_come_back_per_side():
+    steps_p = search.ideal_steps(0.8, 0.95) * 1.01
+    steps_n = search.ideal_steps(0.8, 0.94)
+    results = pattern_results(steps_p, steps_n, pull=1e-3)
+    found_p, found_n, cross_p, cross_n, held_p, _ = blocks.steps_from_patterns(results["p"], results["n"])
+    assert np.allclose(found_p, steps_p) and np.allclose(found_n, steps_n)
+    assert np.allclose(cross_p, 1e-3) and np.allclose(cross_n, 0)
+    assert held_p == pytest.approx(0.4)
+
+
+def test_missing_step_fails():
+    results = pattern_results(search.ideal_steps(), search.ideal_steps())
+    del results["n"]["vp4"]
+    with pytest.raises(blocks.BlockError):
+        blocks.steps_from_patterns(results["p"], results["n"])
+
+
+def test_run_needs_signoff_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(blocks.BlockError):
+        blocks.Run.from_environment()
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+@pytest.mark.parametrize("fault", ["print v(nonexistent)", "echo result value nan"])
+def test_failed_deck_fails(tmp_path, fault):
+    deck = f"model: broken deck\nR1 a 0 1k\nV1 a 0 dc 1\n.control\nset num_threads=1\nop\n{fault}\n.endc\n.end\n"
+    with pytest.raises(blocks.BlockError):
+        blocks.run_deck(tmp_path, "broken", deck)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_unknown_subcircuit_fails(tmp_path):
+    deck = "model: broken deck\nX1 a 0 nosuchcell\nV1 a 0 dc 1\n.control\nset num_threads=1\nop\n.endc\n.end\n"
+    with pytest.raises(blocks.BlockError):
+        blocks.run_deck(tmp_path, "broken", deck)

@@ -35,6 +35,12 @@ unit dummy, 512 units a side, and the decision weights are 418, 294, 152, 80,
 | comparator | blocks/comparator.sp | PMOS-input dynamic latch, evaluating while CLK is high, with a NOR SR latch |
 | sar_core | blocks/sar_core.sp | both sides, the comparator, kit interface cells and the wire loads that are not drawn |
 | sar_ctrl | rtl/sar_ctrl.sv | 16-cycle frame, monotonic switching, weighted sum, power-down |
+| model | model/ | Python model of errors and noise, with its parameters from block runs at the corner and seed of its run |
+
+The logic has a self-checking Icarus testbench (benches/logic/) that checks
+every frame against the model's search, a reset test, and a Verilator lint
+in the tests. flow/ takes sar_ctrl through the stock OpenROAD flow for
+ihp-sg13g2 at the slow and fast corners with a 5 % derate and 32 MHz.
 
 The comparator leaves out the cross-coupled PMOS stage of the StrongARM,
 because the full StrongARM drifted by 7 to 18 mV with common mode in three
@@ -45,14 +51,15 @@ sizing/gmid.py makes from the kit models.
 ## 2. Results
 
 Every figure below comes from one whole run of
-`signoff run signoff/descentsar.toml -j 8` on this commit (2026-12-25,
-16 min, SIGNOFF OPEN), at the three locked corners (tt: 1.2 V, 27 C;
-ss_cold: 1.14 V, -40 C; ff_hot: 1.26 V, 85 C), with five fixed-seed
-mismatch samples of the DC set at tt and twenty of the comparator at each
-corner. The converter rows (adc_dc, adc_wake), dac_settle_time and
-core_settle_time simulate the drawn cdac from its extraction (capacitance
-only, 36 driver devices and the wiring capacitors a side); the other blocks
-are their schematics with junction areas and estimated wire loads.
+`signoff run signoff/descentsar.toml -j 8` (2026-12-25, 29 min, on this
+commit's tree before the cdac_weight fault was added), at the three locked corners (tt: 1.2 V, 27 C; ss_cold: 1.14 V,
+-40 C; ff_hot: 1.26 V, 85 C), with five fixed-seed mismatch samples of the
+DC set at tt, twenty of the comparator and ten of the model at each corner.
+The converter rows (adc_dc, adc_wake), dac_settle_time, core_settle_time
+and the model's block runs simulate the drawn cdac from its extraction
+(capacitance only, 36 driver devices and the wiring capacitors a side); the
+other blocks are their schematics with junction areas and estimated wire
+loads.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -77,6 +84,16 @@ are their schematics with junction areas and estimated wire loads.
 | offset (untrimmed, reported) | none | 0 LSB | every corner (0 to 1.0 LSB over the seeds) | extracted array | reported |
 | gain_error (untrimmed, reported) | none | 5.10 % | tt (4.69 % ss_cold, 5.94 % ff_hot) | extracted array | reported |
 | dac_area, one drawn cdac side (reported) | none | 6902 um2 | bounding box | drawn array | reported |
+| sndr_model, -1 dBFS at 0.98 MHz, ten seeds | at least 55 dB | 56.40 dB | ff_hot sample 9 (57.17 tt, 58.01 ss_cold) | model on the extracted array | met |
+| sndr_model_nominal, no samples | at least 55 dB | 56.88 dB | ff_hot (57.65 tt, 58.67 ss_cold) | model on the extracted array | met |
+| sfdr_model (stretch) | at least 70 dB | 74.49 dB | tt nominal (68.0 dB at ff_hot sample 9) | model on the extracted array | met at nominal, gates nothing |
+| model_agreement, DC set codes against transistors | at most 2 LSB | 5 LSB | tt and ss_cold (4 at ff_hot) | model against the extracted array | missed, pending |
+| logic_bench, failed checks of the self-checking testbench | 0 | 0 | 2593 frames | RTL in Icarus | met |
+| logic_reset, unknown outputs around 139 power-down points | 0 | 0 | | RTL in Icarus | met |
+| flow_violations, routing, antenna and DRC | 0 | 0 | routed sar_ctrl | OpenROAD flow | met |
+| setup_slack, slow and fast corners, 5 % derate, 32 MHz | at least 0 ns | 7.99 ns | slow corner, half-cycle output dp[3] | OpenROAD flow | met |
+| hold_slack | at least 0 ns | 0.116 ns | fast corner | OpenROAD flow | met |
+| logic_power (reported) | none | 197 uW | fast corner, default activity | OpenROAD flow | reported |
 
 The gain error is the top-plate attenuation alpha, about 0.951 at tt on the
 extracted array against 0.969 on the schematic of the first cut (3.2 %
@@ -95,15 +112,21 @@ slow devices at 85 C and 1.14 V, fast at -40 C and 1.26 V, and devices
 against passives); doc/crossings.rst holds that table. Every row met at the
 locked corners is met there as well.
 
-The model, the logic bench and the flow do not exist yet, so their rows are
-not measured. Every row not met and every part not built yet is listed in
-signoff/pending, which CI prints: switch_overstress (out of reach), the
-comparator topology (the full StrongARM drifted 7 to 18 mV, design note 4.5)
-and the adc_dc run time (section 4) among them.
+The model is a first cut. It takes the per-side steps and alpha, the
+comparator's offset against common mode and its noise (an estimate from
+.noise) and the kT/C of each side from block runs at the corner and seed of
+its own run, but not yet the sampler's held error, and its alpha (0.945 at
+tt) is 0.6 % below the transistors', which is the 4 to 5 LSB of
+model_agreement at the end levels (design note 6.2). Every row not met and
+every part not built yet is listed in signoff/pending, which CI prints:
+model_agreement, switch_overstress (out of reach), the comparator topology
+(the full StrongARM drifted 7 to 18 mV, design note 4.5), the adc_dc run
+time (section 4) and the datasheet among them.
 
 ## 3. Set-up
 
 The project needs ngspice 45 with d_cosim for Icarus, Icarus Verilog 13,
+Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`,
 KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
 with venv, and `signoff`, the project's sign-off command. `signoff` judges
 every bench figure against the locked limits in
@@ -120,9 +143,11 @@ Run the tests:
     make test
 
 Both make build/venv first and install into it what the scripts and tests
-import (requirements.txt: pytest and gdstk, which brings NumPy). `make`
+import (requirements.txt: NumPy, pytest and gdstk). `make`
 also draws the DAC array into build/layout/cdac.gds. `make signoff` runs
-every bench at every corner, `make -j3 crossings` runs the block benches at
+every bench at every corner, `make flow` takes sar_ctrl through the
+OpenROAD flow into build/flow (about 3 minutes on two threads),
+`make -j3 crossings` runs the block benches at
 the crossings of doc/crossings.rst, and `bash .ci/run` does all of it from
 a clean clone as CI does.
 
