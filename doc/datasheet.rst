@@ -1,0 +1,131 @@
+=====================================================
+descentsar: 10-bit 2 MS/s differential SAR ADC macro
+=====================================================
+
+1. Description
+==============
+
+descentsar is a fully differential 10-bit successive-approximation ADC hard
+macro for IHP SG13G2. It samples at 2 MS/s from a 32 MHz clock, takes 11
+comparisons a sample by the generalized non-binary search on a redundant,
+monotonically switched DAC of 512 cap_cmim units a side, and corrects
+decision errors within the redundancy by summing fixed decision weights in
+its logic. The input is sampled by one bootstrapped thick-oxide switch a
+side. A PMOS-input dynamic latch with an SR latch compares the top plates,
+and inverter drivers on the VREF rail switch the bottom plates.
+
+2. Ports
+========
+
+The macro has the following ports.
+
+============  ======  ===========================  ==============================================
+Port          Dir     Level                        Function
+============  ======  ===========================  ==============================================
+VDDA          supply  1.14 to 1.26 V               switches, comparator and interface cells
+VDDD          supply  1.14 to 1.26 V               conversion logic
+VREF          supply  0.8 V                        upper rail of the DAC drivers
+VSS           supply  0 V                          common ground
+VINP, VINN    in      0 to 0.8 V, 0.4 V common     1.6 Vpp differential full scale
+CLK           in      VDDD                         32 MHz conversion clock
+PD            in      VDDD, asynchronous           power-down when high, resets the logic at once
+DOUT[9:0]     out     VDDD                         offset-binary code, 0 to 1023
+VALID         out     VDDD                         one CLK cycle high in cycle 15 of each frame
+============  ======  ===========================  ==============================================
+
+3. Timing
+=========
+
+One conversion frame is 16 CLK cycles (500 ns), as the table below gives.
+
+=========  ============  ==============================================================
+Cycles     Phase         Action
+=========  ============  ==============================================================
+0 to 3.5   track         TRACK high, bottom plates at VREF, comparator in reset
+3.5        hold          TRACK falls on the falling CLK edge
+4 to 14    compare       CMPCLK high in the first half cycle, decision registered on
+                         the falling edge, one bottom plate switched, half a cycle to
+                         settle
+15         output        DOUT updated and VALID high for one cycle
+=========  ============  ==============================================================
+
+PD resets every register of the logic asynchronously, holds TRACK, CMPCLK
+and the bottom-plate controls low and stops the bootstrap charging. After
+PD falls, two synchroniser cycles and one bootstrap cycle precede the first
+frame, and the first code within 3 LSB of the settled code is valid 595 ns
+after release at every corner.
+
+4. Conversion technique
+=======================
+
+The DAC jumps are 209, 147, 76, 40, 20, 8, 6, 3, 1 and 1 units of about
+2.2 fF with a unit dummy, so 1 + 511 units span the range and decision k
+tolerates an error of 94, 9, 4, 0, 0, 4, 0, 0, 1 and 0 units. Decision 1 is
+taken on the held input. Each following decision lowers the higher top
+plate by the next jump, so the common mode of the top plates falls from
+0.4 V to about 0 V over the frame. The code is the sum of 418, 294, 152,
+80, 40, 16, 12, 6, 2, 2 and 1 over the high decisions. The top-plate
+parasitic scales every step by alpha, about 0.951 at tt on the extracted
+array, which appears as an untrimmed gain error.
+
+The macro has no feedback amplifier and no self-biased block. The
+comparator and the drivers are clocked or static CMOS, and the switch is
+charged from VDDA in every frame, so no stability or start-up run applies.
+
+5. Electrical characteristics
+=============================
+
+The table below gives the figures of the sign-off run of 2026-12-25
+(`signoff run signoff/descentsar.toml -j 8`, 29 min) unless a row names
+another run. Corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs
+passives) and ff_hot (1.26 V, 85 C, bcs passives). Mismatch figures are
+the worst of fixed seeds. "Extracted" means the drawn cdac from its
+extraction (capacitance only) with the schematics of the other blocks.
+
+================================  ==============  ===========================  ===========================
+Parameter                         Value           Corner and seed              Source
+================================  ==============  ===========================  ===========================
+SNDR, -1 dBFS at 0.98 MHz         57.65 dB        tt                           model on extracted array
+SNDR, worst                       56.40 dB        ff_hot, sample 9 of 10       model on extracted array
+SFDR                              74.49 dB        tt                           model on extracted array
+SFDR, worst                       68.05 dB        ff_hot, sample 9 of 10       model on extracted array
+ENOB, (SNDR - 1.76) / 6.02        9.28 bit        tt (9.08 worst)              model on extracted array
+DC set, largest code deviation    0.50 LSB        every corner                 transistors, extracted
+DC set, with mismatch             0.90 LSB        tt, sample 3 of 5            transistors, extracted
+DNL and INL                       not measured    (full-code ramp pending)     model
+Offset, untrimmed                 0 LSB           every corner (0 to 1 seeds)  transistors, extracted
+Gain error, untrimmed             5.10 %          tt (4.69 to 5.94 %)          transistors, extracted
+Analog power, VDDA and VREF       18.8 uW         tt (24.4 uW ff_hot)          transistors, extracted
+Logic power                       197 uW          fast corner, default          OpenROAD flow
+                                                  activity
+Figure of merit (Walden)          15.1 fJ/step    tt, analog power only        model and transistors
+Power-down current                308 nA          ff_hot                       transistors, extracted
+Wake time to a good code          595 ns          every corner                 transistors, extracted
+Offset drift, 0.4 V to 0 V CM     0.825 mV        ff_hot, sample 1 of 20       schematic
+Comparator noise, estimate        0.567 mV rms    ff_hot (0.370 ss_cold)       schematic, .noise
+Comparator decision time          2.81 ns         ss_cold at 85 C              schematic
+Largest DAC jump settling         4.25 ns         ss_cold                      extracted
+Switch overstress                 1.083 VDDA      ff_hot                       schematic, above 1 VDDA
+Area of one drawn DAC side        6902 um2        drawn                        layout
+Setup and hold slack, 32 MHz      7.99, 0.116 ns  slow and fast, 5 % derate    OpenROAD flow
+================================  ==============  ===========================  ===========================
+
+The figure of merit divides the analog power at tt by 2^ENOB times the
+sample rate. The model's agreement with the transistors on the DC set is
+4 to 5 LSB at the end levels, against the 2 LSB that it must meet, so the
+model's SNDR is a first estimate (design note 6.2). switch_overstress is
+out of reach after three recorded attempts (design note 3.8).
+
+6. Layout
+=========
+
+One drawn DAC side is a 32 by 16 common-centroid array of 1.15 um units at
+2.6 um pitch with a ring of dummy units, the side buses and a row of
+drivers on the VREF rail (doc/cdac_layout.png, drawn by layout/plot.py from
+build/layout/cdac.gds). `signoff run signoff/cdac.toml` passes its DRC, LVS
+and settling row.
+
+.. image:: cdac_layout.png
+
+The spectrum, DNL and INL and transistor-against-model plots are not drawn
+yet and stay on the pending list.

@@ -123,6 +123,10 @@ model_agreement, switch_overstress (out of reach), the comparator topology
 (the full StrongARM drifted 7 to 18 mV, design note 4.5), the adc_dc run
 time (section 4) and the datasheet among them.
 
+doc/datasheet.rst is the macro's datasheet, doc/design_notes.rst keeps each
+design failure with its cause and fix, and doc/design_review.rst the review
+findings.
+
 ## 3. Set-up
 
 The project needs ngspice 45 with d_cosim for Icarus, Icarus Verilog 13,
