@@ -52,7 +52,7 @@ sizing/gmid.py makes from the kit models.
 
 Every figure below comes from one whole run of
 `signoff run signoff/descentsar.toml -j 8` (2026-12-25, 29 min, on this
-commit's tree before the cdac_weight fault was added), at the three locked corners (tt: 1.2 V, 27 C; ss_cold: 1.14 V,
+commit's tree with shorter bench time-outs), at the three locked corners (tt: 1.2 V, 27 C; ss_cold: 1.14 V,
 -40 C; ff_hot: 1.26 V, 85 C), with five fixed-seed mismatch samples of the
 DC set at tt, twenty of the comparator and ten of the model at each corner.
 The converter rows (adc_dc, adc_wake), dac_settle_time, core_settle_time
