@@ -15,10 +15,12 @@ CYCLE_NS = 31.25
 # the two synchroniser cycles plus one charging cycle of sar_ctrl.
 FIRST_FRAME_NS = 234.375
 
-# Top-plate attenuation at tt, 1 / (1 + gain error) of the adc_dc run at tt
-# on the extracted array (gain error 5.10%). It moves the decision-4
-# thresholds from 138 and 432 LSB to 138 and 432 times alpha.
-ALPHA = 0.951
+# Input-referred scale of the decision-4 thresholds: 138 and 432 LSB times
+# this factor. The model's thresholds at each corner (bench model_agree, which
+# prints them and counts a pair that misses its threshold) lie at 130.2 to
+# 131.4 and 407.6 to 411.4 LSB, from the DAC's alpha (0.940 to 0.949) over the
+# sampler's held gain (about 0.996); 0.948 centres the pairs on that spread.
+ALPHA = 0.948
 
 # Decision 4 has no tolerance, so levels sit this far to either side of its
 # thresholds, where an unsettled 76-unit jump would be misjudged.
@@ -27,14 +29,20 @@ BESIDE_LSB = 4
 HERE = Path(__file__).resolve().parent
 
 
+def threshold_pairs():
+    """(lower, upper) levels (V) on either side of each decision-4 threshold."""
+    pairs = []
+    for units in (209 - 147 + 76, 209 + 147 + 76):
+        for sign in (-1, 1):
+            centre = sign * units * ALPHA
+            pairs.append(((centre - BESIDE_LSB) * LSB_V, (centre + BESIDE_LSB) * LSB_V))
+    return pairs
+
+
 def dc_set():
     even = [round(-0.75 + 0.125 * step, 6) for step in range(13)]
     beside_zero = [-1.5 * LSB_V, 1.5 * LSB_V]
-    beside_thresholds = []
-    for units in (209 - 147 + 76, 209 + 147 + 76):
-        for sign in (-1, 1):
-            for offset in (-BESIDE_LSB, BESIDE_LSB):
-                beside_thresholds.append(sign * (units * ALPHA + offset) * LSB_V)
+    beside_thresholds = [level for pair in threshold_pairs() for level in pair]
     return sorted(even + beside_zero + beside_thresholds)
 
 

@@ -509,6 +509,57 @@ slower (3.054 ns). The noise is now 0.469 mV at tt, 0.370 mV at ss_cold and
 cost is energy, 0.66 pJ a decision at tt and 0.92 pJ at ff_hot against a
 0.45 pJ target, and 77.5 nA of idle current at ff_hot.
 
+4.9 The comparator's kick turned late decisions near full scale
+---------------------------------------------------------------
+
+Found by model_agree at tt: with the input at +0.75 V the transistors gave
+code 1016 and the model 1021. A three-frame run of the DC set with the top
+plates saved showed decision 8 taken against a 2.57 mV input at about 22 mV
+common mode. As the tail turns on, the pair's channel charge lifts both top
+plates by 18 to 44 mV within 200 ps, and the two plates did not rise alike.
+The P plate had its weights 1 to 7 pulled to VSS through the NMOS of their
+drivers and the N plate all its weights held at VREF through the PMOS, which
+with 0.8 V of gate drive had the higher on-resistance. The bottom plates on
+the PMOS rose further with the kick, so the N plate rose 5.5 mV more than
+the P plate and the decision flipped. An ideal VREF source left 4.3 mV of
+it, so the reference was not the cause.
+
+The differential part of the kick at full imbalance, late in a +0.75 V
+conversion, was measured for PMOS fingers of 3 to 9 um against the 1 um NMOS
+finger:
+
+.. list-table::
+   :header-rows: 1
+
+   * - PMOS finger
+     - tt (mV)
+     - ss_cold (mV)
+     - ff_hot (mV)
+   * - 3 um
+     - -4.5
+     - -6.9
+     - -3.4
+   * - 5 um
+     - -1.7
+     - -2.7
+     - -0.1
+   * - 7 um
+     - -0.2
+     - -0.9
+     - +1.2
+   * - 9 um
+     - +0.8
+     - +0.2
+     - +1.9
+
+The PMOS finger is now 7 um in blocks/dac_driver.sp and layout/cdac.py,
+which keeps the worst corner near 1 mV. The drawn array grew from 6902 to
+7318 um2, and the cdac configuration still passes DRC, LVS and cdac_settle
+(1.85 ns at tt). model_agree at tt then gave 1019 at +0.75 V, and the last
+2 codes came from the sampler (note 6.3). These runs were made on the
+extracted netlist of the model_agree runs with the PMOS widths edited, not
+on a new drawing.
+
 5. DAC array layout
 ===================
 
@@ -571,3 +622,23 @@ capacitance of the switch and the comparator, and the sampler's held gain
 is not modelled. model_agreement stays open until the model takes the held
 transfer of the switch pair (model_sampler_sine) or steps measured on the
 end paths.
+
+6.3 The sampler's held gain
+---------------------------
+
+With the kick of note 4.9 removed, the codes still differed by up to 2 at
+the ends of the DC set. The held top plate of sar_core on DC inputs from
+0.025 to 0.775 V fell from 4.24 to 6.88 mV below the input at tt, a held
+gain of 0.9965, while the model took the 5.6 mV pedestal at 0.4 V for every
+level. With the held values of those runs, the model gave the transistors'
+codes exactly at +-0.75 V (1019 and 4).
+
+The model now takes the held error of each side from a run of sar_core on a
+0.98 MHz full-scale sine (24 frames, comparator in reset), fitted against
+level to third order and slope to first order with their two cross terms.
+The fit leaves 2.4 to 4.1 uV rms. The pedestal at 0.4 V still comes from the
+DAC-step run, because it holds the kick of the first evaluation. The slope
+term is -0.51 mV per V/us at tt, about 1.25 mV at the sine's steepest point.
+model_agree then gave 1 LSB at ss_cold and 2 LSB at ff_hot (signoff sim
+runs of the bench), and sndr_model_nominal 57.53 dB at tt against 57.65 dB
+with the ideal sampler.

@@ -33,6 +33,9 @@ def describe(parameters):
         f"* N steps pull TOPP (mV)   {mv(parameters.cross_n)}",
         f"* alpha P {parameters.alpha(parameters.steps_p):.5f}, alpha N {parameters.alpha(parameters.steps_n):.5f}",
         f"* held top plates at 0.4 V input (V)  P {parameters.held_p:.6f}  N {parameters.held_n:.6f}",
+        f"* sampler held error on the sine, terms {', '.join(blocks.SAMPLER_TERMS)} (x in V from 0.4 V, s in V/us)",
+        f"* P (mV)  {mv(parameters.sampler_p)}  fit residual {1e3 * parameters.sampler_rms[0]:.4f} mV rms",
+        f"* N (mV)  {mv(parameters.sampler_n)}  fit residual {1e3 * parameters.sampler_rms[1]:.4f} mV rms",
         f"* comparator common mode (V)   {' '.join(f'{cm:8.3f}' for cm in parameters.offset_cm)}",
         f"* comparator offset (mV)       {mv(parameters.offset)}",
         f"* comparator noise from .noise, an estimate (mV rms)  {mv(parameters.noise_rms)} at 0 V and 0.4 V",
@@ -92,6 +95,34 @@ def bench_model_agree(run):
     for level, measured, modelled, diff in zip(levels, transistors, model, difference):
         print(f"* {level:+.6f}  {measured:5d}  {modelled:5d}  {diff:+d}")
     print(f"max_diff_lsb = {np.abs(difference).max():d}")
+    print(f"dc_levels_misplaced = {level_placement(parameters, levels):d}")
+
+
+# -----------------------------------------------------------------------------
+# Placement of the DC set around the decision-4 thresholds
+# -----------------------------------------------------------------------------
+# benches/dc_levels.py places a pair of levels on either side of the
+# thresholds of decision 4 that have no tolerance, from one alpha. Each pair
+# must hold the model's own threshold of the corner between its two levels.
+def level_placement(parameters, levels):
+    sys.path.insert(0, str(blocks.ROOT / "benches"))
+    import dc_levels
+
+    thresholds = converter.decision_thresholds(parameters)
+    for decision, values in thresholds.items():
+        print(f"* decision {decision} changes at (LSB) {' '.join(f'{value / LSB:+9.2f}' for value in values)}")
+    pairs = dc_levels.threshold_pairs()
+    if not all(np.any(np.isclose(levels, level, atol=1e-6)) for pair in pairs for level in pair):
+        raise blocks.BlockError("the DC set of this run does not hold the pairs of benches/dc_levels.py")
+    misplaced = 0
+    for low, high in pairs:
+        centre = (low + high) / 2
+        nearest = thresholds[4][np.argmin(np.abs(thresholds[4] - centre))]
+        placed = low < nearest < high
+        misplaced += not placed
+        print(f"* pair {low / LSB:+8.2f} {high / LSB:+8.2f} LSB  decision-4 threshold {nearest / LSB:+8.2f}"
+              f"  {'between' if placed else 'OUTSIDE'}")
+    return misplaced
 
 
 def main():

@@ -251,6 +251,119 @@ def steps_from_patterns(results_p, results_n):
 
 
 # -----------------------------------------------------------------------------
+# Sampler on a full-scale sine (R2-2)
+# -----------------------------------------------------------------------------
+# sar_core tracks a 0.98 MHz full-scale differential sine in frames of 500 ns,
+# TRACK high for 109.375 ns as in sar_ctrl, with the comparator held in reset
+# and every weight at VREF, so the top plates see the converter's whole load.
+# Each held top plate is read 15 ns after TRACK falls, where the first
+# decision starts, and its error against the source at the falling edge is
+# fitted per side against level and slope. Frame 0 starts from rest and is
+# left out; frames 1 to 24 give samples whose levels and slopes are spread
+# well enough for the seven terms of SAMPLER_TERMS (condition number 31 of
+# the scaled fit, against 17 for 32 frames, which take a third longer).
+SAMPLER_FRAMES = 24
+SAMPLER_FRAME = 500e-9
+SAMPLER_TRACK = 109.375e-9
+SAMPLER_FIRST_FALL = 100e-9 + SAMPLER_TRACK
+SAMPLER_READ = 15e-9
+SAMPLER_FREQUENCY = 2007 / 4096 * 2e6
+SAMPLER_AMPLITUDE = 0.4
+
+
+def sampler_times():
+    """Falling TRACK edges of frames 0 to SAMPLER_FRAMES."""
+    return SAMPLER_FIRST_FALL + SAMPLER_FRAME * np.arange(SAMPLER_FRAMES + 1)
+
+
+def sampler_inputs(times):
+    """Source levels (V) and slopes (V/us) of each side at the given times."""
+    phase = 2 * np.pi * SAMPLER_FREQUENCY * (times - sampler_times()[1])
+    level = SAMPLER_AMPLITUDE * np.sin(phase)
+    slope = SAMPLER_AMPLITUDE * 2 * np.pi * SAMPLER_FREQUENCY * np.cos(phase) * 1e-6
+    return (0.4 + level, slope), (0.4 - level, -slope)
+
+
+def sampler_terms(level, slope):
+    """The fitted terms of one side: x is the level from 0.4 V, s the slope in V/us."""
+    x = np.asarray(level, dtype=float) - 0.4
+    s = np.asarray(slope, dtype=float)
+    return np.stack([np.ones_like(x), x, x**2, x**3, s, s * x, s * x**2], axis=-1)
+
+
+SAMPLER_TERMS = ("1", "x", "x^2", "x^3", "s", "s x", "s x^2")
+
+
+def sampler_deck(run):
+    falls = sampler_times()
+    stop = falls[-1] + SAMPLER_READ + 1e-9
+    # sine phase in degrees at t = 0, so that it crosses 0.4 V rising at the fall of frame 1
+    phase = (-360.0 * SAMPLER_FREQUENCY * falls[1]) % 360.0
+    measures = []
+    for k, fall in enumerate(falls):
+        when = fall + SAMPLER_READ
+        measures.append(f"meas tran hp{k} find v(xcore.topp) at={when:.6e}")
+        measures.append(f"meas tran hn{k} find v(xcore.topn) at={when:.6e}")
+        measures.append(f'echo "result hp{k} $&hp{k}"')
+        measures.append(f'echo "result hn{k} $&hn{k}"')
+    period = SAMPLER_FRAME * 1e9
+    high = SAMPLER_TRACK * 1e9 - 0.1
+    low_pins = " ".join(["low_pin"] * len(JUMPS))
+    return run.preamble("model: sampler of sar_core on a 0.98 MHz full-scale sine") + f"""
+{sar_core_definition()}
+
+.param ramp=10n
+Vss    VSS          0   0
+Vvdda  vdda_source  VSS pwl(0 0 {{ramp}} {{vdd}})
+Rvdda  vdda_source  VDDA 0.5
+Vvref  vref_source  VSS pwl(0 0 {{ramp}} {{vref}})
+Rvref  vref_source  VREF 10
+
+Vpd    pd_source    VSS pwl(0 0 {{ramp}} {{vddd}} 20n {{vddd}} 20.1n 0)
+Rpd    pd_source    pd_pin 50
+Vtrack track_source VSS pulse(0 {{vddd}} 100n 0.1n 0.1n {high:.4f}n {period:.4f}n)
+Rtrack track_source track_pin 50
+Vlow   low_source   VSS 0
+Rlow   low_source   low_pin 50
+
+Vinp   inp_source   VSS sin(0.4 {SAMPLER_AMPLITUDE} {SAMPLER_FREQUENCY:.6e} 0 0 {phase:.6f})
+Vinn   inn_source   VSS sin(0.4 {-SAMPLER_AMPLITUDE} {SAMPLER_FREQUENCY:.6e} 0 0 {phase:.6f})
+Rinp   inp_source   VINP 50
+Rinn   inn_source   VINN 50
+
+* the comparator stays in reset and every weight at VREF
+Xcore VDDA VREF VSS VINP VINN track_pin pd_pin low_pin
++ {low_pins}
++ {low_pins}
++ outp outn sar_core
+
+.control
+set num_threads=1
+save v(xcore.topp) v(xcore.topn)
+tran 0.1n {stop * 1e9:.4f}n 0 5n uic
+{chr(10).join(measures)}
+.endc
+.end
+"""
+
+
+def sampler_from(results):
+    """Fitted held error (V) of each side, coefficients of SAMPLER_TERMS, and the fit's rms residual."""
+    falls = sampler_times()[1:]
+    frames = range(1, SAMPLER_FRAMES + 1)
+    held_p = expect(results, "sampler", [f"hp{k}" for k in frames])
+    held_n = expect(results, "sampler", [f"hn{k}" for k in frames])
+    (level_p, slope_p), (level_n, slope_n) = sampler_inputs(falls)
+    fits = []
+    for held, level, slope in ((held_p, level_p, slope_p), (held_n, level_n, slope_n)):
+        terms = sampler_terms(level, slope)
+        coefficients, *_ = np.linalg.lstsq(terms, held - level, rcond=None)
+        residual = held - level - terms @ coefficients
+        fits.append((coefficients, float(np.sqrt(np.mean(residual**2)))))
+    return fits
+
+
+# -----------------------------------------------------------------------------
 # Unit capacitor of the kit
 # -----------------------------------------------------------------------------
 # 512 units in parallel average the mismatch draw of the run.
@@ -365,6 +478,9 @@ class Parameters:
     ctop_n: float
     temp_k: float
     vref: float
+    sampler_p: np.ndarray
+    sampler_n: np.ndarray
+    sampler_rms: tuple = (0.0, 0.0)
     unit_f: float = 0.0
     notes: list = field(default_factory=list)
 
@@ -374,6 +490,18 @@ class Parameters:
     def ktc_rms(self, ctop):
         return math.sqrt(BOLTZMANN * self.temp_k / ctop)
 
+    def held(self, level, slope, side):
+        """Held top plate of one side (V) for a source level (V) and slope (V/us).
+
+        The sampler run gives the shape of the held error against level and
+        slope, and the DAC-step run the pedestal at 0.4 V, which holds the
+        first comparator evaluation's kick as well; the constant term of the
+        fit gives way to that pedestal.
+        """
+        coefficients, pedestal = (self.sampler_p, self.held_p) if side == "p" else (self.sampler_n, self.held_n)
+        error = sampler_terms(level, slope) @ np.asarray(coefficients, dtype=float)
+        return np.asarray(level, dtype=float) + error - coefficients[0] + pedestal - 0.4
+
 
 def block_decks(run):
     return {
@@ -382,6 +510,7 @@ def block_decks(run):
         "offset": offset_deck(run),
         "noise": noise_deck(run),
         "unit": unit_deck(run),
+        "sampler": sampler_deck(run),
     }
 
 
@@ -404,6 +533,7 @@ def parameters_from(run, results):
 
     unit_f = expect(results["unit"], "unit", ["unit_f"])[0]
     switched = (UNITS - 1) * unit_f
+    (sampler_p, rms_p), (sampler_n, rms_n) = sampler_from(results["sampler"])
     return Parameters(
         steps_p=steps_p,
         steps_n=steps_n,
@@ -419,6 +549,9 @@ def parameters_from(run, results):
         ctop_n=run.vref * switched / steps_n.sum(),
         temp_k=run.temp + 273.15,
         vref=run.vref,
+        sampler_p=sampler_p,
+        sampler_n=sampler_n,
+        sampler_rms=(rms_p, rms_n),
         unit_f=unit_f,
     )
 

@@ -28,6 +28,7 @@ def ideal_parameters(alpha=1.0, offset=0.0, noise=0.0):
         offset_cm=np.array([0.0, 0.4]), offset=np.array([offset, offset]),
         noise_cm=np.array([0.0, 0.4]), noise_rms=np.array([noise, noise]),
         ctop_p=1.2e-12, ctop_n=1.2e-12, temp_k=300.0, vref=0.8,
+        sampler_p=np.zeros(len(blocks.SAMPLER_TERMS)), sampler_n=np.zeros(len(blocks.SAMPLER_TERMS)),
     )
 
 
@@ -165,3 +166,39 @@ def test_unknown_subcircuit_fails(tmp_path):
     deck = "model: broken deck\nX1 a 0 nosuchcell\nV1 a 0 dc 1\n.control\nset num_threads=1\nop\n.endc\n.end\n"
     with pytest.raises(blocks.BlockError):
         blocks.run_deck(tmp_path, "broken", deck)
+
+
+# ----------------------------------------------------------------------------
+# Sampler fit
+# ----------------------------------------------------------------------------
+def test_sampler_fit_recovers_its_terms():
+    truth_p = np.array([-6e-3, -3.7e-3, 0.2e-3, 0.9e-3, -0.5e-3, -0.15e-3, 0.2e-3])
+    truth_n = truth_p * 1.1
+    (level_p, slope_p), (level_n, slope_n) = blocks.sampler_inputs(blocks.sampler_times())
+    held_p = level_p + blocks.sampler_terms(level_p, slope_p) @ truth_p
+    held_n = level_n + blocks.sampler_terms(level_n, slope_n) @ truth_n
+    results = {**{f"hp{k}": value for k, value in enumerate(held_p)},
+               **{f"hn{k}": value for k, value in enumerate(held_n)}}
+    (found_p, rms_p), (found_n, rms_n) = blocks.sampler_from(results)
+    assert np.allclose(found_p, truth_p, atol=1e-9) and np.allclose(found_n, truth_n, atol=1e-9)
+    assert rms_p < 1e-9 and rms_n < 1e-9
+
+
+def test_sampler_samples_spread_over_level_and_slope():
+    (level, slope), _ = blocks.sampler_inputs(blocks.sampler_times()[1:])
+    terms = blocks.sampler_terms(level, slope)
+    assert np.linalg.cond(terms / np.abs(terms).max(axis=0)) < 40
+    assert level.min() < 0.02 and level.max() > 0.78
+
+
+def test_held_takes_the_pedestal_of_the_step_run():
+    parameters = ideal_parameters()
+    parameters.held_p = 0.395
+    parameters.sampler_p = np.array([-6e-3, -4e-3, 0, 0, 0, 0, 0])
+    held = parameters.held(np.array([0.4, 0.8]), np.zeros(2), "p")
+    assert held == pytest.approx([0.395, 0.795 - 1.6e-3])
+
+
+def test_missing_sampler_result_is_an_error():
+    with pytest.raises(blocks.BlockError, match="sampler"):
+        blocks.sampler_from({"hp1": 0.4})
