@@ -103,5 +103,27 @@ $(foreach at,$(CROSSINGS),$(eval $(call crossing_seeds,$(at))))
 .PHONY: crossings
 crossings: $(CROSSING_LOGS)
 
+# -----------------------------------------------------------------------------
+# Model records, run outside CI
+# -----------------------------------------------------------------------------
+# The model's full-code ramp and frequency sweep at the nominal corners of one
+# sign-off run, written to doc/model_records.rst with the plots of that run.
+# They read the run folders that `make signoff` leaves in MODEL_RUN.
+MODEL_RUN   ?= build/signoff/descentsar
+RECORDS_DIR ?= build/records
+RECORDS_DOC ?= doc
+
+.PHONY: model-records
+model-records: venv
+	@mkdir -p $(RECORDS_DIR) $(RECORDS_DOC)
+	$(PYTHON) model/records.py ramp --run $(MODEL_RUN) --out $(RECORDS_DIR)/ramp.rst
+	$(PYTHON) model/records.py sweep --run $(MODEL_RUN) --out $(RECORDS_DIR)/sweep.rst
+	$(PYTHON) model/records.py document --run $(MODEL_RUN) --ramp $(RECORDS_DIR)/ramp.rst \
+		--sweep $(RECORDS_DIR)/sweep.rst --out $(RECORDS_DOC)/model_records.rst
+	$(PYTHON) doc/plots/linearity.py --run $(MODEL_RUN) --out $(RECORDS_DOC)/model_linearity.png
+	$(PYTHON) doc/plots/spectrum.py --run $(MODEL_RUN) --out $(RECORDS_DOC)/model_spectrum.png
+	$(PYTHON) doc/plots/agreement.py --run $(MODEL_RUN) --out $(RECORDS_DOC)/model_agreement.png
+
 clean:
 	rm -rf build
+

@@ -210,6 +210,21 @@ kit buffers and the drivers switch the plates, and the 318 transistors are
 evaluated at every one of them. The budget stays open on the pending list
 (adc_dc_run_time) with this figure.
 
+1.7 Timestep too small after the wider drivers
+----------------------------------------------
+
+With the 7 um PMOS fingers of note 4.9, the sign-off run stopped two runs on
+'timestep too small': adc_dc at ff_hot at 596 ns, in the first conversion,
+and the DAC-step deck of the model at ss_cold, sample 3, at 221 ns, just
+after a comparator decision ("trouble with node vdda"). Both runs were
+repeated on copies of their folders and stopped at the same time. The top
+plates and the boost nodes of the switch float in hold, and the runs start
+from zero (uic). With rshunt=1e12 in the configuration's options, which
+puts 1e12 ohm from every node to ground, both copies ran through. On a
+deck that ran either way it moved the held plates by 7 to 30 uV (0.02 LSB).
+gmin=1e-14, trtol=1 and maxord=2 were also tried on the model deck; only
+trtol=1 ran through, and it takes smaller steps everywhere.
+
 2. Conversion logic
 ===================
 

@@ -153,8 +153,9 @@ def expect(results, name, keys):
 # The comparator's first evaluation after hold moves both top plates by about
 # a millivolt, and the ones after it by microvolts, so the held values are
 # taken after that evaluation and the first weight is switched a cycle later.
-# Each weight is switched at the falling clock edge of cycle 5 + 2k on the
-# side that the search picks for a differential input just above zero, so
+# As in a conversion, weight k is switched at the falling clock edge of
+# cycle 5 + k and read just before the next rising edge, on the side that
+# the search picks for a differential input just above zero, so
 # every step is taken at about the top-plate voltages where a conversion near
 # mid-scale uses it. The second run takes the mirror path, so the two runs
 # give every weight of both sides.
@@ -167,8 +168,8 @@ def search_path(first_side):
 def core_deck(run, first_side, max_step="1n"):
     weights = len(JUMPS)
     path = search_path(first_side)
-    times = [(7.5 + 2 * k) * PERIOD for k in range(weights)]
-    stop = (7 + 2 * weights) * PERIOD + 1e-9
+    times = [(7.5 + k) * PERIOD for k in range(weights)]
+    stop = (7 + weights) * PERIOD + 1e-9
     sources, pins = [], {}
     for k in range(weights):
         side = path[k]
@@ -186,7 +187,7 @@ def core_deck(run, first_side, max_step="1n"):
         'echo "result vn_reset $&vn_reset"',
     ]
     for n in range(weights + 1):
-        when = (7 + 2 * n) * PERIOD - 0.3e-9
+        when = (7 + n) * PERIOD - 0.3e-9
         measures.append(f"meas tran vp{n} find v(xcore.topp) at={when:.6e}")
         measures.append(f"meas tran vn{n} find v(xcore.topn) at={when:.6e}")
         measures.append(f'echo "result vp{n} $&vp{n}"')
