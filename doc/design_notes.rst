@@ -216,14 +216,24 @@ evaluated at every one of them. The budget stays open on the pending list
 With the 7 um PMOS fingers of note 4.9, the sign-off run stopped two runs on
 'timestep too small': adc_dc at ff_hot at 596 ns, in the first conversion,
 and the DAC-step deck of the model at ss_cold, sample 3, at 221 ns, just
-after a comparator decision ("trouble with node vdda"). Both runs were
-repeated on copies of their folders and stopped at the same time. The top
-plates and the boost nodes of the switch float in hold, and the runs start
-from zero (uic). With rshunt=1e12 in the configuration's options, which
-puts 1e12 ohm from every node to ground, both copies ran through. On a
-deck that ran either way it moved the held plates by 7 to 30 uV (0.02 LSB).
-gmin=1e-14, trtol=1 and maxord=2 were also tried on the model deck; only
-trtol=1 ran through, and it takes smaller steps everywhere.
+after a comparator decision ("trouble with node vdda"). Both stopped at the
+same time again on copies of their folders.
+
+The model's decks start from zero (uic) with the top plates floating in
+hold. With rshunt=1e12 (1e12 ohm from every node to ground) the model deck
+ran through, and on a deck that ran either way it moved the held plates by
+7 to 30 uV. gmin=1e-14 and maxord=2 did not help, and trtol=1 ran through
+on smaller steps everywhere. The model's decks now set rshunt themselves.
+
+In the configuration's options, rshunt let adc_dc at ff_hot run on to
+7.06 us before it stopped the same way, and it raised the overstress of
+switch_track at ss_cold from 1.076 to 1.154 VDDA. That bench starts from an
+operating point in power-down, and the shunts pull the floating nodes of
+the switch to ground there, which no real leakage does, so the first
+tracking edge kicked early1 below ground. rshunt is therefore not in the
+configuration. adc_dc at ff_hot ran through its first 16 frames with
+reltol 1e-3 in place of 2e-3, and stopped with a 2 ns step limit or
+trtol=3, so the deck now sets reltol 1e-3.
 
 2. Conversion logic
 ===================

@@ -195,6 +195,8 @@ def core_deck(run, first_side, max_step="1n"):
     return run.preamble(f"model: DAC steps of sar_core in hold, pattern {first_side}") + f"""
 {sar_core_definition()}
 
+* The top plates float in hold from a zero start (design note 1.7).
+.options rshunt=1e12
 .param ramp=10n
 Vss    VSS          0   0
 Vvdda  vdda_source  VSS pwl(0 0 {{ramp}} {{vdd}})
@@ -313,6 +315,8 @@ def sampler_deck(run):
     return run.preamble("model: sampler of sar_core on a 0.98 MHz full-scale sine") + f"""
 {sar_core_definition()}
 
+* The top plates float in hold from a zero start (design note 1.7).
+.options rshunt=1e12
 .param ramp=10n
 Vss    VSS          0   0
 Vvdda  vdda_source  VSS pwl(0 0 {{ramp}} {{vdd}})
