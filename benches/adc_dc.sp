@@ -13,13 +13,15 @@ adc_dc: descentsar converts the DC set at 2 MS/s
 .include converter.inc
 
 * This long run is timed against the plan's 5-minute budget, and its time is
-* in the device evaluations at every step. A reltol of 1e-3 cuts the Newton
+* in the device evaluations at every step. A reltol of 2e-3 cuts the Newton
 * work, and a step limit of 5 ns instead of the print step lets the hold
 * phases run on long steps. The trapezoidal rule took a fifth fewer steps
-* but stopped with 'timestep too small' on three of five mismatch samples
-* at tt, so the configuration's gear stays. With the 7 um PMOS drivers,
-* reltol 2e-3 stopped the same way at ff_hot (design notes 1.6 and 1.7).
-.options reltol=1e-3
+* again but stopped with 'timestep too small' on three of five mismatch
+* samples at tt, and with xmu 0.45 or a larger iteration limit at ss_cold
+* and on the same samples, so the configuration's gear stays. At ss_cold
+* the codes are those of reltol 1e-3 but at 0 V, on the 511 to 512
+* transition. Design note 1.6 records what each change gave.
+.options reltol=2e-3
 
 * ------------------------------
 * Run and figures

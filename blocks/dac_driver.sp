@@ -13,12 +13,11 @@ XMN OUT IN VSS VSS sg13_lv_nmos w={fingers*1u} l=0.13u ng={fingers}
 * 1 um a finger on up to 48 units: the 0.1 ns at tt of 0.5 um on 24 units
 
 * pull-up holds VREF while the comparator kicks the top plate above it
-XMP OUT IN VREF VREF sg13_lv_pmos w={fingers*7u} l=0.13u ng={fingers}
-+ as={fingers*7u*0.34u} ad={fingers*7u*0.34u} ps={fingers*2*(7u+0.34u)} pd={fingers*2*(7u+0.34u)}
-* 7x the NMOS, for the same on-resistance with only 0.8 V of gate drive from
-* the VREF rail: the comparator's kick at each clock edge then meets the same
-* bottom-plate impedance on a plate held at VREF as on one pulled to VSS, so
-* it stays common mode whatever the code (design note 4.9; 3x left up to
-* 6.9 mV of it differential near full scale)
+XMP OUT IN VREF VREF sg13_lv_pmos w={fingers*3u} l=0.13u ng={fingers}
++ as={fingers*3u*0.34u} ad={fingers*3u*0.34u} ps={fingers*2*(3u+0.34u)} pd={fingers*2*(3u+0.34u)}
+* 3x the NMOS with only 0.8 V of gate drive from the VREF rail. Its higher
+* on-resistance lets the comparator's kick turn late decisions near full
+* scale; 7 um fingers balance it, but stopped the converter runs on
+* 'timestep too small' (design note 4.9)
 
 .ends dac_driver

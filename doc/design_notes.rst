@@ -213,11 +213,10 @@ evaluated at every one of them. The budget stays open on the pending list
 1.7 Timestep too small after the wider drivers
 ----------------------------------------------
 
-With the 7 um PMOS fingers of note 4.9, the sign-off run stopped two runs on
-'timestep too small': adc_dc at ff_hot at 596 ns, in the first conversion,
-and the DAC-step deck of the model at ss_cold, sample 3, at 221 ns, just
-after a comparator decision ("trouble with node vdda"). Both stopped at the
-same time again on copies of their folders.
+With the 7 um PMOS fingers of note 4.9, sign-off runs stopped on 'timestep
+too small': adc_dc at ff_hot at 596 ns, and the DAC-step deck of the model
+at ss_cold, sample 3, at 221 ns ("trouble with node vdda"). Both stopped at
+the same time again on copies of their folders.
 
 The model's decks start from zero (uic) with the top plates floating in
 hold. With rshunt=1e12 (1e12 ohm from every node to ground) the model deck
@@ -231,9 +230,10 @@ switch_track at ss_cold from 1.076 to 1.154 VDDA. That bench starts from an
 operating point in power-down, and the shunts pull the floating nodes of
 the switch to ground there, which no real leakage does, so the first
 tracking edge kicked early1 below ground. rshunt is therefore not in the
-configuration. adc_dc at ff_hot ran through its first 16 frames with
-reltol 1e-3 in place of 2e-3, and stopped with a 2 ns step limit or
-trtol=3, so the deck now sets reltol 1e-3.
+configuration. With reltol 1e-3 in adc_dc, the runs at ss_cold and at tt
+sample 3 stopped instead (clean-clone CI run, stopped by hand once they
+had failed), and on copies no setting ran every case through, so the 7 um
+drivers were taken out (note 4.9) and adc_dc keeps reltol 2e-3.
 
 2. Conversion logic
 ===================
@@ -577,13 +577,22 @@ finger:
      - +0.2
      - +1.9
 
-The PMOS finger is now 7 um in blocks/dac_driver.sp and layout/cdac.py,
-which keeps the worst corner near 1 mV. The drawn array grew from 6902 to
-7318 um2, and the cdac configuration still passes DRC, LVS and cdac_settle
-(1.85 ns at tt). model_agree at tt then gave 1019 at +0.75 V, and the last
-2 codes came from the sampler (note 6.3). These runs were made on the
-extracted netlist of the model_agree runs with the PMOS widths edited, not
-on a new drawing.
+With 7 um PMOS fingers in blocks/dac_driver.sp and layout/cdac.py, the worst
+corner stayed near 1 mV. The drawn array grew from 6902 to 7318 um2 and the
+cdac configuration still passed DRC, LVS and cdac_settle, and model_agree
+gave 1 LSB at every corner with the sampler of note 6.3. These widths
+were measured on the extracted netlist of the model_agree runs with the
+PMOS widths edited, and the 7 um row was then drawn and extracted.
+
+The 7 um drivers were taken out again, because the converter runs did not
+finish on them (note 1.7). ngspice stopped on 'timestep too small' in one
+or two of the eleven DC-set runs of each sign-off run, always about 2 ns
+after a falling clock edge, where a DP or DN line switches a weight. The
+run that stopped moved with every setting tried (reltol 1e-3 or 2e-3,
+rshunt, a 2 ns step limit, trtol, gmin, xmu, minbreak, 0.3 ns edges on the
+logic outputs), and with the 3 um PMOS no such stop has been seen. The
+drivers are back at 3 um, model_agreement is open again, and the balanced
+drivers wait for a converter run that finishes on them.
 
 5. DAC array layout
 ===================
@@ -664,6 +673,8 @@ level to third order and slope to first order with their two cross terms.
 The fit leaves 2.4 to 4.1 uV rms. The pedestal at 0.4 V still comes from the
 DAC-step run, because it holds the kick of the first evaluation. The slope
 term is -0.51 mV per V/us at tt, about 1.25 mV at the sine's steepest point.
-model_agree then gave 1 LSB at ss_cold and 2 LSB at ff_hot (signoff sim
-runs of the bench), and sndr_model_nominal 57.53 dB at tt against 57.65 dB
-with the ideal sampler.
+With the 7 um drivers, model_agree gave 1 LSB at every corner in the
+sign-off run of 09:17 (SIGNOFF FAIL on an adc_dc timestep stop and the
+overstress row, note 1.7), and sndr_model_nominal 57.53 dB at tt against
+57.65 dB with the ideal sampler. With the 3 um drivers the kick of note 4.9
+is back, and the end codes differ again.

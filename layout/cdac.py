@@ -303,7 +303,7 @@ def draw_ring(drawing, unit):
 # of the extracted row low: each finger is a device in the extraction, and
 # every device costs time at every step of the converter's transient runs.
 NMOS_FINGER = 1.0
-PMOS_FINGER = 7.0
+PMOS_FINGER = 3.0
 
 # Local heights above the NMOS active, which is NMOS_FINGER tall
 VSS_RAIL   = (-1.6, -0.6)

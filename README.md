@@ -112,16 +112,26 @@ slow devices at 85 C and 1.14 V, fast at -40 C and 1.26 V, and devices
 against passives); doc/crossings.rst holds that table. Every row met at the
 locked corners is met there as well.
 
-The model is a first cut. It takes the per-side steps and alpha, the
-comparator's offset against common mode and its noise (an estimate from
-.noise) and the kT/C of each side from block runs at the corner and seed of
-its own run, but not yet the sampler's held error, and its alpha (0.945 at
-tt) is 0.6 % below the transistors', which is the 4 to 5 LSB of
-model_agreement at the end levels (design note 6.2). Every row not met and
-every part not built yet is listed in signoff/pending, which CI prints:
-model_agreement, switch_overstress (out of reach), the comparator topology
-(the full StrongARM drifted 7 to 18 mV, design note 4.5), the adc_dc run
-time (section 4) and the datasheet among them.
+The model takes the per-side steps and alpha, the comparator's offset
+against common mode and its noise (an estimate from .noise), the kT/C of
+each side, and the held error of each side fitted against level and slope
+on a 0.98 MHz full-scale sine, all from block runs at the corner and seed of
+its own run. On the way to the agreement row, model_agree found a fault of
+the circuit: the comparator's kick at each evaluation meets a higher
+bottom-plate impedance on plates held at VREF through the driver PMOS than
+on plates pulled to VSS, which turns late decisions near full scale. With
+7 um PMOS fingers the model agreed within 1 LSB at every corner, but the
+converter runs stopped on 'timestep too small', so the drivers are back at
+3 um and model_agreement is open (design notes 4.9 and 1.7).
+`make model-records` writes the model's full-code ramp (DNL and
+INL) and SNDR against input frequency at each corner into
+doc/model_records.rst with its plots, from the run folders of a sign-off
+run. Every row not met and every part not built yet is listed in
+signoff/pending, which CI prints: model_agreement, switch_overstress (out of
+reach), the
+comparator topology (the full StrongARM drifted 7 to 18 mV, design note
+4.5, out of reach after three recorded sizings) and the adc_dc run time
+(section 4).
 
 doc/datasheet.rst is the macro's datasheet, doc/design_notes.rst keeps each
 design failure with its cause and fix, and doc/design_review.rst the review
@@ -147,7 +157,7 @@ Run the tests:
     make test
 
 Both make build/venv first and install into it what the scripts and tests
-import (requirements.txt: NumPy, pytest and gdstk). `make`
+import (requirements.txt: NumPy, pytest, gdstk and matplotlib). `make`
 also draws the DAC array into build/layout/cdac.gds. `make signoff` runs
 every bench at every corner, `make flow` takes sar_ctrl through the
 OpenROAD flow into build/flow (about 3 minutes on two threads),
