@@ -75,8 +75,9 @@ charged from VDDA in every frame, so no stability or start-up run applies.
 5. Electrical characteristics
 =============================
 
-The table below gives the figures of the sign-off run of 2026-12-25
-(`signoff run signoff/descentsar.toml -j 8`, 29 min) unless a row names
+The table below gives the figures of the sign-off part of the clean-clone
+CI run of commit 9700856 (2026-12-25, `signoff run
+signoff/descentsar.toml -j 6` inside `bash .ci/run`) unless a row names
 another run. Corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs
 passives) and ff_hot (1.26 V, 85 C, bcs passives). Mismatch figures are
 the worst of fixed seeds. "Extracted" means the drawn cdac from its
@@ -85,20 +86,21 @@ extraction (capacitance only) with the schematics of the other blocks.
 ================================  ==============  ===========================  ===========================
 Parameter                         Value           Corner and seed              Source
 ================================  ==============  ===========================  ===========================
-SNDR, -1 dBFS at 0.98 MHz         57.65 dB        tt                           model on extracted array
-SNDR, worst                       56.40 dB        ff_hot, sample 9 of 10       model on extracted array
-SFDR                              74.49 dB        tt                           model on extracted array
-SFDR, worst                       68.05 dB        ff_hot, sample 9 of 10       model on extracted array
-ENOB, (SNDR - 1.76) / 6.02        9.28 bit        tt (9.08 worst)              model on extracted array
-DC set, largest code deviation    0.50 LSB        every corner                 transistors, extracted
-DC set, with mismatch             0.90 LSB        tt, sample 3 of 5            transistors, extracted
-DNL and INL                       not measured    (full-code ramp pending)     model
+SNDR, -1 dBFS at 0.98 MHz         57.58 dB        tt                           model on extracted array
+SNDR, worst                       56.21 dB        ff_hot, sample 5 of 10       model on extracted array
+SFDR                              72.15 dB        tt (69.18 ff_hot)            model on extracted array
+SFDR, worst                       66.28 dB        ff_hot, sample 5 of 10       model on extracted array
+ENOB, (SNDR - 1.76) / 6.02        9.27 bit        tt (9.04 worst)              model on extracted array
+DC set, largest code deviation    0.59 LSB        ff_hot (0.50 tt, ss_cold)    transistors, extracted
+DC set, with mismatch             0.83 LSB        tt, sample 2 of 5            transistors, extracted
+DNL, static                       -0.21 LSB       ff_hot (-0.20 tt)            model, noise off
+INL, static                       -0.37 LSB       ff_hot (-0.31 tt)            model, noise off
 Offset, untrimmed                 0 LSB           every corner (0 to 1 seeds)  transistors, extracted
 Gain error, untrimmed             5.10 %          tt (4.69 to 5.94 %)          transistors, extracted
-Analog power, VDDA and VREF       18.8 uW         tt (24.4 uW ff_hot)          transistors, extracted
+Analog power, VDDA and VREF       18.8 uW         tt (25.0 uW ff_hot)          transistors, extracted
 Logic power                       197 uW          fast corner, default          OpenROAD flow
                                                   activity
-Figure of merit (Walden)          15.1 fJ/step    tt, analog power only        model and transistors
+Figure of merit (Walden)          15.2 fJ/step    tt, analog power only        model and transistors
 Power-down current                308 nA          ff_hot                       transistors, extracted
 Wake time to a good code          595 ns          every corner                 transistors, extracted
 Offset drift, 0.4 V to 0 V CM     0.825 mV        ff_hot, sample 1 of 20       schematic
@@ -111,10 +113,15 @@ Setup and hold slack, 32 MHz      7.99, 0.116 ns  slow and fast, 5 % derate    O
 ================================  ==============  ===========================  ===========================
 
 The figure of merit divides the analog power at tt by 2^ENOB times the
-sample rate. The model's agreement with the transistors on the DC set is
-4 to 5 LSB at the end levels, against the 2 LSB that it must meet, so the
-model's SNDR is a first estimate (design note 6.2). switch_overstress is
-out of reach after three recorded attempts (design note 3.8).
+sample rate. DNL and INL are those of the model's static transfer (noise
+off) from a ramp of 1024 points an LSB, endpoint method (doc/model_records.rst,
+`make model-records` on the run folders of the same run). The model agrees
+with the transistors on the DC set within 3 LSB at tt and ss_cold and 2 LSB
+at ff_hot, against the 2 LSB that it must meet, so its SNDR is an estimate
+that leaves out a dynamic offset that the comparator's kick causes near
+full scale (design note 4.9).
+switch_overstress is out of reach after three recorded attempts (design
+note 3.8).
 
 6. Layout
 =========
@@ -127,5 +134,20 @@ and settling row.
 
 .. image:: cdac_layout.png
 
-The spectrum, DNL and INL and transistor-against-model plots are not drawn
-yet and stay on the pending list.
+7. Model plots
+==============
+
+The plots below are drawn by the scripts in doc/plots/ from the run folders
+of the sign-off run named in section 5. The first is the model's output
+spectrum at the corner and seed with the lowest SNDR.
+
+.. image:: model_spectrum.png
+
+DNL and INL of the model's static transfer at the three corners follow.
+
+.. image:: model_linearity.png
+
+The last plot compares the transistor codes of the DC set at tt with the
+model's codes.
+
+.. image:: model_agreement.png

@@ -50,9 +50,9 @@ sizing/gmid.py makes from the kit models.
 
 ## 2. Results
 
-Every figure below comes from one whole run of
-`signoff run signoff/descentsar.toml -j 8` (2026-12-25, 29 min, on this
-commit's tree with shorter bench time-outs), at the three locked corners (tt: 1.2 V, 27 C; ss_cold: 1.14 V,
+Every figure below comes from the sign-off part of one clean-clone CI run
+(`bash .ci/run`, which calls `signoff run signoff/descentsar.toml -j 6`) of
+commit 9700856 (2026-12-25, spec check 37 min), at the three locked corners (tt: 1.2 V, 27 C; ss_cold: 1.14 V,
 -40 C; ff_hot: 1.26 V, 85 C), with five fixed-seed mismatch samples of the
 DC set at tt, twenty of the comparator and ten of the model at each corner.
 The converter rows (adc_dc, adc_wake), dac_settle_time, core_settle_time
@@ -64,9 +64,9 @@ loads.
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | convert_tt, DC set at typical (adc_dc.max_dev_lsb) | at most 3 LSB | 0.50 LSB | tt | extracted array | met |
-| dc_linearity, DC set at every corner | at most 3 LSB | 0.50 LSB | tt, ss_cold and ff_hot alike | extracted array | met |
-| dc_linearity_mismatch, five seeds | at most 3 LSB | 0.90 LSB | tt sample 3 | extracted array | met |
-| power, VDDA and VREF at 2 MS/s (adc_dc.power_uw) | at most 40 uW | 18.8 uW | tt (16.1 ss_cold, 24.4 ff_hot) | extracted array | met |
+| dc_linearity, DC set at every corner | at most 3 LSB | 0.59 LSB | ff_hot (0.50 tt and ss_cold) | extracted array | met |
+| dc_linearity_mismatch, five seeds | at most 3 LSB | 0.83 LSB | tt sample 2 | extracted array | met |
+| power, VDDA and VREF at 2 MS/s (adc_dc.power_uw) | at most 40 uW | 18.8 uW | tt (16.1 ss_cold, 25.0 ff_hot) | extracted array | met |
 | pd_current, VDDA and VREF in power-down (adc_wake.ipd_na) | at most 500 nA | 308 nA | ff_hot | extracted array | met |
 | wake_time, release to the first code within 3 LSB | at most 1000 ns | 595 ns | every corner | extracted array | met |
 | wake_one_period (stretch) | at most 500 ns | 595 ns | every corner | extracted array | missed, gates nothing |
@@ -84,10 +84,11 @@ loads.
 | offset (untrimmed, reported) | none | 0 LSB | every corner (0 to 1.0 LSB over the seeds) | extracted array | reported |
 | gain_error (untrimmed, reported) | none | 5.10 % | tt (4.69 % ss_cold, 5.94 % ff_hot) | extracted array | reported |
 | dac_area, one drawn cdac side (reported) | none | 6902 um2 | bounding box | drawn array | reported |
-| sndr_model, -1 dBFS at 0.98 MHz, ten seeds | at least 55 dB | 56.40 dB | ff_hot sample 9 (57.17 tt, 58.01 ss_cold) | model on the extracted array | met |
-| sndr_model_nominal, no samples | at least 55 dB | 56.88 dB | ff_hot (57.65 tt, 58.67 ss_cold) | model on the extracted array | met |
-| sfdr_model (stretch) | at least 70 dB | 74.49 dB | tt nominal (68.0 dB at ff_hot sample 9) | model on the extracted array | met at nominal, gates nothing |
-| model_agreement, DC set codes against transistors | at most 2 LSB | 5 LSB | tt and ss_cold (4 at ff_hot) | model against the extracted array | missed, pending |
+| sndr_model, -1 dBFS at 0.98 MHz, ten seeds | at least 55 dB | 56.21 dB | ff_hot sample 5 (58.67 best) | model on the extracted array | met |
+| sndr_model_nominal, no samples | at least 55 dB | 56.85 dB | ff_hot (57.58 tt, 58.63 ss_cold) | model on the extracted array | met |
+| sfdr_model (stretch) | at least 70 dB | 69.18 dB | ff_hot nominal (72.15 tt, 73.17 ss_cold) | model on the extracted array | missed at ff_hot, gates nothing |
+| model_agreement, DC set codes against transistors | at most 2 LSB | 3 LSB | tt and ss_cold (2 at ff_hot) | model against the extracted array | missed, pending (1 LSB with 7 um driver PMOS, design note 4.9) |
+| dc_levels_placed, DC-set pairs that miss the model's decision-4 threshold | 0 | 0 | every corner | model | met |
 | logic_bench, failed checks of the self-checking testbench | 0 | 0 | 2593 frames | RTL in Icarus | met |
 | logic_reset, unknown outputs around 139 power-down points | 0 | 0 | | RTL in Icarus | met |
 | flow_violations, routing, antenna and DRC | 0 | 0 | routed sar_ctrl | OpenROAD flow | met |
@@ -126,7 +127,9 @@ converter runs stopped on 'timestep too small', so the drivers are back at
 `make model-records` writes the model's full-code ramp (DNL and
 INL) and SNDR against input frequency at each corner into
 doc/model_records.rst with its plots, from the run folders of a sign-off
-run. Every row not met and every part not built yet is listed in
+run; the committed records and plots were made from the folders of the CI
+run named above (`make model-records
+MODEL_RUN=/tmp/ci/main/build/signoff/descentsar`). Every row not met and every part not built yet is listed in
 signoff/pending, which CI prints: model_agreement, switch_overstress (out of
 reach), the
 comparator topology (the full StrongARM drifted 7 to 18 mV, design note
