@@ -159,6 +159,31 @@ def expect(results, name, keys):
 # every step is taken at about the top-plate voltages where a conversion near
 # mid-scale uses it. The second run takes the mirror path, so the two runs
 # give every weight of both sides.
+# Supplies and power-down release of the model's sar_core decks
+CORE_SUPPLIES = """* The top plates float in hold from a zero start (design note 1.7).
+.options rshunt=1e12
+.param ramp=10n
+Vss    VSS          0   0
+Vvdda  vdda_source  VSS pwl(0 0 {ramp} {vdd})
+Rvdda  vdda_source  VDDA 0.5
+Vvref  vref_source  VSS pwl(0 0 {ramp} {vref})
+Rvref  vref_source  VREF 10
+
+Vpd    pd_source    VSS pwl(0 0 {ramp} {vddd} 20n {vddd} 20.1n 0)
+Rpd    pd_source    pd_pin 50"""
+
+
+def plate_measures(name_p, name_n, times):
+    """Lines that print both top plates at each time as results NAME_Pn and NAME_Nn."""
+    lines = []
+    for n, when in enumerate(times):
+        lines.append(f"meas tran {name_p}{n} find v(xcore.topp) at={when:.6e}")
+        lines.append(f"meas tran {name_n}{n} find v(xcore.topn) at={when:.6e}")
+        lines.append(f'echo "result {name_p}{n} $&{name_p}{n}"')
+        lines.append(f'echo "result {name_n}{n} $&{name_n}{n}"')
+    return lines
+
+
 def search_path(first_side):
     """Side switched by each decision on the path of a mid-scale input."""
     decisions, _ = convert(1e-4 if first_side == "p" else -1e-4, ideal_steps(alpha=0.95), ideal_steps(alpha=0.95))
@@ -186,26 +211,11 @@ def core_deck(run, first_side, max_step="1n"):
         'echo "result vp_reset $&vp_reset"',
         'echo "result vn_reset $&vn_reset"',
     ]
-    for n in range(weights + 1):
-        when = (7 + n) * PERIOD - 0.3e-9
-        measures.append(f"meas tran vp{n} find v(xcore.topp) at={when:.6e}")
-        measures.append(f"meas tran vn{n} find v(xcore.topn) at={when:.6e}")
-        measures.append(f'echo "result vp{n} $&vp{n}"')
-        measures.append(f'echo "result vn{n} $&vn{n}"')
+    measures += plate_measures("vp", "vn", [(7 + n) * PERIOD - 0.3e-9 for n in range(weights + 1)])
     return run.preamble(f"model: DAC steps of sar_core in hold, pattern {first_side}") + f"""
 {sar_core_definition()}
 
-* The top plates float in hold from a zero start (design note 1.7).
-.options rshunt=1e12
-.param ramp=10n
-Vss    VSS          0   0
-Vvdda  vdda_source  VSS pwl(0 0 {{ramp}} {{vdd}})
-Rvdda  vdda_source  VDDA 0.5
-Vvref  vref_source  VSS pwl(0 0 {{ramp}} {{vref}})
-Rvref  vref_source  VREF 10
-
-Vpd    pd_source    VSS pwl(0 0 {{ramp}} {{vddd}} 20n {{vddd}} 20.1n 0)
-Rpd    pd_source    pd_pin 50
+{CORE_SUPPLIES}
 Vtrack track_source VSS pwl(0 0 62.5n 0 62.6n {{vddd}} 171.875n {{vddd}} 171.975n 0)
 Rtrack track_source track_pin 50
 Vclk   clk_source   VSS pulse(0 {{vddd}} 187.5n 0.1n 0.1n 15.525n 31.25n)
@@ -302,30 +312,14 @@ def sampler_deck(run):
     stop = falls[-1] + SAMPLER_READ + 1e-9
     # sine phase in degrees at t = 0, so that it crosses 0.4 V rising at the fall of frame 1
     phase = (-360.0 * SAMPLER_FREQUENCY * falls[1]) % 360.0
-    measures = []
-    for k, fall in enumerate(falls):
-        when = fall + SAMPLER_READ
-        measures.append(f"meas tran hp{k} find v(xcore.topp) at={when:.6e}")
-        measures.append(f"meas tran hn{k} find v(xcore.topn) at={when:.6e}")
-        measures.append(f'echo "result hp{k} $&hp{k}"')
-        measures.append(f'echo "result hn{k} $&hn{k}"')
+    measures = plate_measures("hp", "hn", falls + SAMPLER_READ)
     period = SAMPLER_FRAME * 1e9
     high = SAMPLER_TRACK * 1e9 - 0.1
     low_pins = " ".join(["low_pin"] * len(JUMPS))
     return run.preamble("model: sampler of sar_core on a 0.98 MHz full-scale sine") + f"""
 {sar_core_definition()}
 
-* The top plates float in hold from a zero start (design note 1.7).
-.options rshunt=1e12
-.param ramp=10n
-Vss    VSS          0   0
-Vvdda  vdda_source  VSS pwl(0 0 {{ramp}} {{vdd}})
-Rvdda  vdda_source  VDDA 0.5
-Vvref  vref_source  VSS pwl(0 0 {{ramp}} {{vref}})
-Rvref  vref_source  VREF 10
-
-Vpd    pd_source    VSS pwl(0 0 {{ramp}} {{vddd}} 20n {{vddd}} 20.1n 0)
-Rpd    pd_source    pd_pin 50
+{CORE_SUPPLIES}
 Vtrack track_source VSS pulse(0 {{vddd}} 100n 0.1n 0.1n {high:.4f}n {period:.4f}n)
 Rtrack track_source track_pin 50
 Vlow   low_source   VSS 0
