@@ -37,15 +37,19 @@ def comparator(parameters, rng=None):
     return compare
 
 
-def convert(vinp, vinn, parameters, noise=True, seed=NOISE_SEED, slope_p=0.0, slope_n=0.0):
-    """Codes for sampled inputs with their slopes (V/us); noise=False leaves
-    kT/C and comparator noise out."""
+def decide(vinp, vinn, parameters, noise=True, seed=NOISE_SEED, slope_p=0.0, slope_n=0.0):
+    """Decisions and codes for sampled inputs with their slopes (V/us);
+    noise=False leaves kT/C and comparator noise out."""
     sampler_rng = np.random.default_rng([seed, 1]) if noise else None
     comparator_rng = np.random.default_rng([seed, 2]) if noise else None
     topp, topn = sample(vinp, vinn, parameters, sampler_rng, slope_p, slope_n)
     compare = comparator(parameters, comparator_rng)
-    _, codes = convert_sides(topp, topn, parameters.steps_p, parameters.steps_n, compare, parameters.cross_p, parameters.cross_n)
-    return codes
+    return convert_sides(topp, topn, parameters.steps_p, parameters.steps_n, compare, parameters.cross_p, parameters.cross_n)
+
+
+def convert(vinp, vinn, parameters, noise=True, seed=NOISE_SEED, slope_p=0.0, slope_n=0.0):
+    """Codes of decide()."""
+    return decide(vinp, vinn, parameters, noise, seed, slope_p, slope_n)[1]
 
 
 def sine_test(parameters, noise=True, seed=NOISE_SEED):
@@ -67,9 +71,7 @@ def decision_thresholds(parameters, decisions=(2, 3, 4), points=400001):
     """Differential input levels (V) at which each of the given decisions (1 to 11)
     changes, noise off, from a sweep over the whole input range."""
     vdiff = np.linspace(-FULL_SCALE, FULL_SCALE, points)
-    topp, topn = sample(COMMON_MODE + vdiff / 2, COMMON_MODE - vdiff / 2, parameters)
-    made, _ = convert_sides(topp, topn, parameters.steps_p, parameters.steps_n, comparator(parameters),
-                            parameters.cross_p, parameters.cross_n)
+    made, _ = decide(COMMON_MODE + vdiff / 2, COMMON_MODE - vdiff / 2, parameters, noise=False)
     found = {}
     for decision in decisions:
         row = made[decision - 1]
