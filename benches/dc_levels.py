@@ -16,10 +16,11 @@ CYCLE_NS = 31.25
 FIRST_FRAME_NS = 234.375
 
 # Input-referred scale of the decision-4 thresholds: 138 and 432 LSB times
-# this factor. The model's thresholds at each corner (bench model_agree, which
-# prints them and counts a pair that misses its threshold) lie at 130.2 to
-# 131.4 and 407.6 to 411.4 LSB, from the DAC's alpha (0.940 to 0.949) over the
-# sampler's held gain (about 0.996); 0.948 centres the pairs on that spread.
+# this factor. Bench model_agree prints the model's thresholds at each corner
+# and counts a pair that misses its own (row dc_levels_placed); at tt they lie
+# at 130.5 and 408.3 LSB. The DAC's alpha at ss_cold and ff_hot (0.949 and
+# 0.940) over the sampler's held gain (about 0.996) puts them at about 131.4
+# and 411.4, and 130.2 and 407.6, so 0.948 centres the pairs on that spread.
 ALPHA = 0.948
 
 # Decision 4 has no tolerance, so levels sit this far to either side of its
