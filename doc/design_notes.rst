@@ -232,8 +232,10 @@ the switch to ground there, which no real leakage does, so the first
 tracking edge kicked early1 below ground. rshunt is therefore not in the
 configuration. With reltol 1e-3 in adc_dc, the runs at ss_cold and at tt
 sample 3 stopped instead (clean-clone CI run, stopped by hand once they
-had failed), and on copies no setting ran every case through, so the 7 um
-drivers were taken out (note 4.9) and adc_dc keeps reltol 2e-3.
+had failed). On copies, no setting tried was shown to run every case
+through. With 0.3 ns logic edges, ff_hot ran through at reltol 2e-3 and
+ss_cold at 1e-3, but tt sample 3 stopped at 2e-3. The 7 um drivers were
+taken out (note 4.9) and adc_dc keeps reltol 2e-3.
 
 2. Conversion logic
 ===================
