@@ -6,9 +6,15 @@ adc_wake: descentsar leaves power-down and converts
 
 
 .param vref=0.8 vddd=1.2
-.param release=610n ramp=10n frames=6
+* Four frames after the release: the post script takes the last code as the
+* settled one and needs three. The first code has so far been within 3 LSB
+* of it at every corner (595 ns), so two more frames would only add run time.
+.param release=610n ramp=10n frames=4
 .param tstop={release + 125n + frames*500n + 20n}
 .csparam tstop={tstop} tquiet={release-10n}
+
+* The run is timed as adc_dc is, with the same tolerance (design note 1.6).
+.options reltol=2e-3
 
 * constant input, 0.3 V differential
 Vinp inp_source VSS 0.55

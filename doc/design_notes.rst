@@ -237,6 +237,20 @@ through. With 0.3 ns logic edges, ff_hot ran through at reltol 2e-3 and
 ss_cold at 1e-3, but tt sample 3 stopped at 2e-3. The 7 um drivers were
 taken out (note 4.9) and adc_dc keeps reltol 2e-3.
 
+A second try followed on a copy of the tt sample 3 run that stopped at
+2.93971 us. Every rerun stopped at that same time, 2.2 ns after a falling
+clock edge, while DP2 and CMPCLK ramped, with the step cut to 6.25e-21 s
+and no node or device named. The plates and supplies were at their rails
+there. A larger Newton limit (itl4=40), the KLU solver and pivrel=0.1 each
+stopped at the same time. cshunt=1e-16, 0.1 fF from every node to ground
+and no leak, carried that run and the two other stopped cases (adc_dc at
+ff_hot, the model's DAC-step deck at ss_cold) to their ends, while 1e-17
+moved the ff_hot stop to 2.06 us. With cshunt=1e-16 in converter.inc the
+next sign-off run then stopped adc_dc at tt at 5.3625 us and at ss_cold at
+6.50208 us, again just after clock edges. That run was stopped, the 7 um
+drivers and cshunt were taken out again, and the model takes the kick of
+the 3 um drivers from a block run of its own instead (note 6.4).
+
 2. Conversion logic
 ===================
 
@@ -593,8 +607,16 @@ after a falling clock edge, where a DP or DN line switches a weight. The
 run that stopped moved with every setting tried (reltol 1e-3 or 2e-3,
 rshunt, a 2 ns step limit, trtol, gmin, xmu, minbreak, 0.3 ns edges on the
 logic outputs), and with the 3 um PMOS no such stop has been seen. The
-drivers are back at 3 um, model_agreement is open again, and the balanced
-drivers wait for a converter run that finishes on them.
+drivers are back at 3 um. A second try with 0.1 fF from every node to
+ground also stopped two runs of the next sign-off run (note 1.7).
+
+The kick therefore stays in the circuit. What it does is bounded: it acts
+on decisions whose held difference is within a few millivolts, those
+decisions are covered by the redundancy up to decision 7, and it grows with
+the units that one side has pulled down beyond the other, that is with the
+input. Its effect on the codes is mostly a gain error, and the DC set stays
+within 0.59 LSB of its straight line at every corner. The model takes the
+kick from a block run of its own (note 6.4).
 
 5. DAC array layout
 ===================
@@ -680,3 +702,28 @@ sign-off run of 09:17 (SIGNOFF FAIL on an adc_dc timestep stop and the
 overstress row, note 1.7), and sndr_model_nominal 57.53 dB at tt against
 57.65 dB with the ideal sampler. With the 3 um drivers the kick of note 4.9
 is back, and the end codes differ again.
+
+6.4 The comparator's kick in the model
+--------------------------------------
+
+With the 3 um drivers kept (notes 4.9 and 1.7), the model takes the kick as
+a difference on the comparator's input that grows with the units that the P
+side has pulled to VSS beyond the N side. On the three-frame runs of
+note 4.9 the difference peaked about 0.2 ns into the evaluation and fell to
+1 or 2 mV by 0.5 ns, before the latch regenerated. With the values at
+0.25 ns of the table in note 4.9 (-4.5, -6.9 and -3.4 mV for the whole
+imbalance) put into the model by hand, the DC-set codes came within 0, 2
+and 1 LSB at tt, ss_cold and ff_hot, the ss_cold codes now off the other
+way. Scaling those values showed that about 0.7 of the peak fits ss_cold,
+so the model takes the mean over the first 0.5 ns of the evaluation, which
+keeps less of the peak where the drivers are slow.
+
+A block run of its own, the kick deck, samples the DC set's +0.75 V level,
+pulls P weights 1 to 7 (506 units) one a cycle as the search does, and
+reads three evaluations after that at about 25 mV of common mode. The
+first evaluation of the DAC-step runs, with both sides alike, gives the
+part at balance, which is zero without mismatch. Run on the extracted
+netlists of the model_agree runs of the stopped CI run of 4baa172, the kick
+deck gave -3.45 mV at tt, -3.75 mV at ss_cold and -2.73 mV at ff_hot for
+the 506 units, and the model then gave the transistors' DC-set codes within
+1 LSB at the three corners, against 3, 3 and 2 LSB without it.

@@ -158,7 +158,9 @@ def expect(results, name, keys):
 # the search picks for a differential input just above zero, so
 # every step is taken at about the top-plate voltages where a conversion near
 # mid-scale uses it. The second run takes the mirror path, so the two runs
-# give every weight of both sides.
+# give every weight of both sides. The first evaluation, on equal top plates
+# with every weight at VREF, also gives the comparator's kick with both
+# sides alike (see the kick deck below).
 # Supplies and power-down release of the model's sar_core decks
 CORE_SUPPLIES = """* The top plates float in hold from a zero start (design note 1.7).
 .options rshunt=1e12
@@ -212,6 +214,7 @@ def core_deck(run, first_side, max_step="1n"):
         'echo "result vn_reset $&vn_reset"',
     ]
     measures += plate_measures("vp", "vn", [(7 + n) * PERIOD - 0.3e-9 for n in range(weights + 1)])
+    measures += kick_measures("kb", [6 * PERIOD])
     return run.preamble(f"model: DAC steps of sar_core in hold, pattern {first_side}") + f"""
 {sar_core_definition()}
 
@@ -234,9 +237,10 @@ Xcore VDDA VREF VSS VINP VINN track_pin pd_pin clk_pin
 + {dn}
 + outp outn sar_core
 
+.csparam clk_half={{vdd/2}}
 .control
 set num_threads=1
-save v(xcore.topp) v(xcore.topn)
+save v(xcore.topp) v(xcore.topn) v(xcore.clk_a)
 tran 0.1n {stop * 1e9:.4f}n 0 {max_step} uic
 {chr(10).join(measures)}
 .endc
@@ -261,6 +265,100 @@ def steps_from_patterns(results_p, results_n):
     held_p = (results_p["vp0"] + results_n["vp0"]) / 2
     held_n = (results_p["vn0"] + results_n["vn0"]) / 2
     return steps["p"], steps["n"], cross["p"], cross["n"], held_p, held_n
+
+
+# -----------------------------------------------------------------------------
+# The comparator's kick against the bottom-plate states
+# -----------------------------------------------------------------------------
+# As the comparator's tail turns on, the pair's channel charge lifts both top
+# plates by 18 to 44 mV. A bottom plate held at VREF through its driver PMOS
+# (0.8 V of gate drive) gives way to it more than one pulled to VSS through
+# the NMOS, so a side with more units pulled down rises less, and the
+# difference reaches the comparator with the held one (design note 4.9). It
+# peaks about 0.2 ns into the evaluation and the drivers take most of it
+# back by 0.5 ns, where the latch starts to regenerate on a few millivolts,
+# so the model takes its mean over those first 0.5 ns of each evaluation:
+# TOPP's rise less TOPN's, from 0.3 ns before the clock edge.
+KICK_WINDOW = 0.5e-9
+
+# The kick deck samples the DC set's top level, +0.75 V, and takes the
+# search as far as it goes on the P side: weights 1 to 7, 506 units, fall
+# one a cycle and bring the plates back within a few millivolts, at about
+# 25 mV of common mode. The three evaluations after that give the kick at
+# that imbalance.
+KICK_LEVEL = 0.75
+KICK_WEIGHTS = 7
+KICK_EVALUATIONS = 3
+
+
+def kick_measures(name, edges):
+    """Lines that print the mean differential kick in the window after each
+    rising clock edge (times of the source's edge) as results NAMEn, in volts."""
+    lines = []
+    for n, edge in enumerate(edges):
+        lines += [
+            f"meas tran {name}_bp{n} find v(xcore.topp) at={edge - 0.3e-9:.6e}",
+            f"meas tran {name}_bn{n} find v(xcore.topn) at={edge - 0.3e-9:.6e}",
+            f"meas tran {name}_t{n} when v(xcore.clk_a)=$&clk_half rise=1 from={edge - 0.2e-9:.6e}",
+            f"let {name}_e{n} = {name}_t{n} + {KICK_WINDOW:.3e}",
+            f"meas tran {name}_ap{n} avg v(xcore.topp) from=$&{name}_t{n} to=$&{name}_e{n}",
+            f"meas tran {name}_an{n} avg v(xcore.topn) from=$&{name}_t{n} to=$&{name}_e{n}",
+            f"let {name}{n} = ({name}_ap{n} - {name}_bp{n}) - ({name}_an{n} - {name}_bn{n})",
+            f'echo "result {name}{n} $&{name}{n}"',
+        ]
+    return lines
+
+
+def kick_deck(run):
+    sources, pins = [], []
+    for k in range(KICK_WEIGHTS):
+        edge = (6.5 + k) * PERIOD
+        sources.append(f"Vdp{k + 1} dp{k + 1}_source VSS pwl(0 0 {edge * 1e9:.4f}n 0 {edge * 1e9 + 0.1:.4f}n {{vddd}})")
+        sources.append(f"Rdp{k + 1} dp{k + 1}_source dp{k + 1}_pin 50")
+        pins.append(f"dp{k + 1}_pin")
+    dp = " ".join(pins + ["low_pin"] * (len(JUMPS) - KICK_WEIGHTS))
+    dn = " ".join(["low_pin"] * len(JUMPS))
+    edges = [(6 + KICK_WEIGHTS + n) * PERIOD for n in range(KICK_EVALUATIONS)]
+    stop = edges[-1] + 0.5 * PERIOD
+    return run.preamble("model: the comparator's kick with the P side pulled down") + f"""
+{sar_core_definition()}
+
+{CORE_SUPPLIES}
+Vtrack track_source VSS pwl(0 0 62.5n 0 62.6n {{vddd}} 171.875n {{vddd}} 171.975n 0)
+Rtrack track_source track_pin 50
+Vclk   clk_source   VSS pulse(0 {{vddd}} 187.5n 0.1n 0.1n 15.525n 31.25n)
+Rclk   clk_source   clk_pin 50
+Vlow   low_source   VSS 0
+Rlow   low_source   low_pin 50
+{chr(10).join(sources)}
+
+Vinp   inp_source   VSS {0.4 + KICK_LEVEL / 2}
+Vinn   inn_source   VSS {0.4 - KICK_LEVEL / 2}
+Rinp   inp_source   VINP 50
+Rinn   inn_source   VINN 50
+
+Xcore VDDA VREF VSS VINP VINN track_pin pd_pin clk_pin
++ {dp}
++ {dn}
++ outp outn sar_core
+
+.csparam clk_half={{vdd/2}}
+.control
+set num_threads=1
+save v(xcore.topp) v(xcore.topn) v(xcore.clk_a)
+tran 0.1n {stop * 1e9:.4f}n 0 1n uic
+{chr(10).join(kick_measures("ki", edges))}
+.endc
+.end
+"""
+
+
+def kick_from(results_p, results_n, results_kick):
+    """Differential kick (V) with both sides alike, and its change for each
+    unit that the P side has pulled to VSS beyond the N side."""
+    at_balance = (expect(results_p, "core_p", ["kb0"])[0] + expect(results_n, "core_n", ["kb0"])[0]) / 2
+    pulled = expect(results_kick, "kick", [f"ki{n}" for n in range(KICK_EVALUATIONS)]).mean()
+    return at_balance, (pulled - at_balance) / sum(JUMPS[:KICK_WEIGHTS])
 
 
 # -----------------------------------------------------------------------------
@@ -481,6 +579,8 @@ class Parameters:
     sampler_n: np.ndarray
     sampler_rms: tuple = (0.0, 0.0)
     unit_f: float = 0.0
+    kick_at_balance: float = 0.0
+    kick_per_unit: float = 0.0
     notes: list = field(default_factory=list)
 
     def alpha(self, steps):
@@ -503,13 +603,17 @@ class Parameters:
 
 
 def block_decks(run):
+    """The block decks of one run, longest first: the sampler's 24 frames take
+    about as long as the other decks one after another, so two at a time
+    finish together."""
     return {
+        "sampler": sampler_deck(run),
         "core_p": core_deck(run, "p"),
         "core_n": core_deck(run, "n"),
+        "kick": kick_deck(run),
         "offset": offset_deck(run),
         "noise": noise_deck(run),
         "unit": unit_deck(run),
-        "sampler": sampler_deck(run),
     }
 
 
@@ -533,6 +637,7 @@ def parameters_from(run, results):
     unit_f = expect(results["unit"], "unit", ["unit_f"])[0]
     switched = (UNITS - 1) * unit_f
     (sampler_p, rms_p), (sampler_n, rms_n) = sampler_from(results["sampler"])
+    kick_at_balance, kick_per_unit = kick_from(results["core_p"], results["core_n"], results["kick"])
     return Parameters(
         steps_p=steps_p,
         steps_n=steps_n,
@@ -552,6 +657,8 @@ def parameters_from(run, results):
         sampler_n=sampler_n,
         sampler_rms=(rms_p, rms_n),
         unit_f=unit_f,
+        kick_at_balance=kick_at_balance,
+        kick_per_unit=kick_per_unit,
     )
 
 

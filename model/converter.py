@@ -44,7 +44,8 @@ def decide(vinp, vinn, parameters, noise=True, seed=NOISE_SEED, slope_p=0.0, slo
     comparator_rng = np.random.default_rng([seed, 2]) if noise else None
     topp, topn = sample(vinp, vinn, parameters, sampler_rng, slope_p, slope_n)
     compare = comparator(parameters, comparator_rng)
-    return convert_sides(topp, topn, parameters.steps_p, parameters.steps_n, compare, parameters.cross_p, parameters.cross_n)
+    kick = (parameters.kick_at_balance, parameters.kick_per_unit)
+    return convert_sides(topp, topn, parameters.steps_p, parameters.steps_n, compare, parameters.cross_p, parameters.cross_n, kick)
 
 
 def convert(vinp, vinn, parameters, noise=True, seed=NOISE_SEED, slope_p=0.0, slope_n=0.0):

@@ -41,7 +41,7 @@ SIDE_ARRAYS = {
     "sampler_n": len(blocks.SAMPLER_TERMS),
 }
 GRIDS    = {"offset_cm": "offset", "noise_cm": "noise_rms"}
-SCALARS  = ("held_p", "held_n", "ctop_p", "ctop_n", "temp_k", "vref", "unit_f")
+SCALARS  = ("held_p", "held_n", "ctop_p", "ctop_n", "temp_k", "vref", "unit_f", "kick_at_balance", "kick_per_unit")
 POSITIVE = ("ctop_p", "ctop_n", "temp_k", "vref")
 
 

@@ -42,13 +42,19 @@ def convert(vdiff, steps_p, steps_n, compare=None):
     return decisions, weighted_sum(decisions)
 
 
-def convert_sides(topp, topn, steps_p, steps_n, compare=None, cross_p=None, cross_n=None):
+def convert_sides(topp, topn, steps_p, steps_n, compare=None, cross_p=None, cross_n=None, kick=(0.0, 0.0)):
     """convert() on both top plates (volts), for a comparator that sees their common mode.
 
     compare(k, v, cm) returns the decisions of step k for the differences v
     at the common modes cm; by default it is the sign of v. cross_p[k] is
     how far TOPN falls when weight k of the P side switches, and cross_n[k]
     the same for TOPP (zero by default).
+
+    kick = (at_balance, per_unit) is the differential part of the
+    comparator's kick on the top plates, TOPP less TOPN, which the comparator
+    sees on top of the held difference: at_balance with the same units of
+    both sides pulled to VSS, and per_unit more for each unit that the P side
+    has pulled down beyond the N side. It is zero by default.
     """
     if compare is None:
         compare = lambda k, v, cm: v > 0
@@ -56,14 +62,18 @@ def convert_sides(topp, topn, steps_p, steps_n, compare=None, cross_p=None, cros
         cross_p = np.zeros(len(JUMPS))
     if cross_n is None:
         cross_n = np.zeros(len(JUMPS))
+    at_balance, per_unit = kick
     p = np.array(topp, dtype=float, ndmin=1)
     n = np.array(topn, dtype=float, ndmin=1)
+    # units pulled to VSS on the P side less those on the N side
+    imbalance = np.zeros(p.size)
     decisions = np.zeros((DECISIONS, p.size), dtype=bool)
     for k in range(len(JUMPS)):
-        decisions[k] = compare(k, p - n, (p + n) / 2)
+        decisions[k] = compare(k, p - n + at_balance + per_unit * imbalance, (p + n) / 2)
         p = np.where(decisions[k], p - steps_p[k], p - cross_n[k])
         n = np.where(decisions[k], n - cross_p[k], n - steps_n[k])
-    decisions[-1] = compare(len(JUMPS), p - n, (p + n) / 2)
+        imbalance = imbalance + np.where(decisions[k], JUMPS[k], -JUMPS[k])
+    decisions[-1] = compare(len(JUMPS), p - n + at_balance + per_unit * imbalance, (p + n) / 2)
     return decisions, weighted_sum(decisions)
 
 

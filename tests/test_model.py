@@ -111,6 +111,35 @@ def test_cross_pull_lowers_the_other_plate():
     assert pulled[0] > plain[0]
 
 
+def test_kick_follows_the_units_pulled_down():
+    # With the kick at 1 LSB for every 100 units that P has pulled down beyond
+    # N, an input just under the first jump sends decision 2 to the N side:
+    # after decision 1 P has 209 units down, and the kick lifts the 0.5 LSB
+    # left on TOPP less TOPN above zero no longer.
+    steps = search.ideal_steps(0.8, 1.0)
+    level = steps[0] + 0.5 * LSB
+    plain, _ = search.convert_sides([0.4 + level / 2], [0.4 - level / 2], steps, steps)
+    kicked, _ = search.convert_sides([0.4 + level / 2], [0.4 - level / 2], steps, steps, kick=(0.0, -LSB / 100))
+    assert plain[0, 0] and kicked[0, 0]
+    assert plain[1, 0] and not kicked[1, 0]
+
+
+def test_kick_at_balance_acts_as_an_offset():
+    levels = np.random.default_rng(5).uniform(-0.7, 0.7, 2001)
+    steps = search.ideal_steps(0.8, 0.95)
+    _, shifted = search.convert_sides(0.4 + levels / 2, 0.4 - levels / 2, steps, steps, kick=(2 * LSB, 0.0))
+    _, expected = search.convert_sides(0.4 + (levels + 2 * LSB) / 2, 0.4 - (levels + 2 * LSB) / 2, steps, steps)
+    assert np.array_equal(shifted, expected)
+
+
+def test_kick_comes_from_the_step_and_kick_runs():
+    at_balance, per_unit = blocks.kick_from({"kb0": 0.2e-3}, {"kb0": 0.4e-3}, {"ki0": -4.3e-3, "ki1": -4.2e-3, "ki2": -4.4e-3})
+    assert at_balance == pytest.approx(0.3e-3)
+    assert per_unit * sum(search.JUMPS[:blocks.KICK_WEIGHTS]) == pytest.approx(-4.6e-3)
+    with pytest.raises(blocks.BlockError, match="kick"):
+        blocks.kick_from({"kb0": 0.0}, {"kb0": 0.0}, {"ki0": 0.0})
+
+
 # ----------------------------------------------------------------------------
 # Block results
 # ----------------------------------------------------------------------------

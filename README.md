@@ -115,15 +115,17 @@ locked corners is met there as well.
 
 The model takes the per-side steps and alpha, the comparator's offset
 against common mode and its noise (an estimate from .noise), the kT/C of
-each side, and the held error of each side fitted against level and slope
-on a 0.98 MHz full-scale sine, all from block runs at the corner and seed of
-its own run. On the way to the agreement row, model_agree found a fault of
-the circuit: the comparator's kick at each evaluation meets a higher
-bottom-plate impedance on plates held at VREF through the driver PMOS than
-on plates pulled to VSS, which turns late decisions near full scale. With
-7 um PMOS fingers the model agreed within 1 LSB at every corner, but the
-converter runs stopped on 'timestep too small', so the drivers are back at
-3 um and model_agreement is open (design notes 4.9 and 1.7).
+each side, the held error of each side fitted against level and slope on a
+0.98 MHz full-scale sine, and the comparator's differential kick against the
+units that one side has pulled down beyond the other, all from block runs
+at the corner and seed of its own run. The kick is a property of the
+circuit that model_agree found: it meets a higher bottom-plate impedance on
+plates held at VREF through the driver PMOS than on plates pulled to VSS,
+and turns late decisions near full scale. 7 um PMOS fingers balance it, but
+the converter runs stopped on 'timestep too small' with them in two sign-off
+runs, also with 0.1 fF from every node to ground, so the drivers stay at
+3 um and the model takes the kick from a run of its own (design notes 4.9,
+1.7 and 6.4).
 `make model-records` writes the model's full-code ramp (DNL and
 INL) and SNDR against input frequency at each corner into
 doc/model_records.rst with its plots, from the run folders of a sign-off
