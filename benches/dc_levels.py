@@ -40,8 +40,16 @@ def threshold_pairs():
     return pairs
 
 
+# Seven evenly spaced levels from -0.75 to +0.75 V hold the ends and the
+# line between them. The plan's 5-minute budget for one run at ss_cold asks
+# for a short DC set: with the 0.125 V levels between them (23 levels in
+# all) the run took 332 s at ss_cold (design note 1.8). The full-code
+# linearity is the model's ramp in doc/model_records.rst.
+EVEN_STEP = 0.25
+
+
 def dc_set():
-    even = [round(-0.75 + 0.125 * step, 6) for step in range(13)]
+    even = [round(-0.75 + EVEN_STEP * step, 6) for step in range(round(1.5 / EVEN_STEP) + 1)]
     beside_zero = [-1.5 * LSB_V, 1.5 * LSB_V]
     beside_thresholds = [level for pair in threshold_pairs() for level in pair]
     return sorted(even + beside_zero + beside_thresholds)

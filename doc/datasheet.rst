@@ -76,8 +76,8 @@ charged from VDDA in every frame, so no stability or start-up run applies.
 =============================
 
 The table below gives the figures of the sign-off part of the clean-clone
-CI run of commit 9700856 (2026-12-25, `signoff run
-signoff/descentsar.toml -j 6` inside `bash .ci/run`) unless a row names
+CI run of commit 0f378f1 (2026-12-25, `signoff run
+signoff/descentsar.toml -j 8` inside `bash .ci/run`) unless a row names
 another run. Corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs
 passives) and ff_hot (1.26 V, 85 C, bcs passives). Mismatch figures are
 the worst of fixed seeds. "Extracted" means the drawn cdac from its
@@ -86,11 +86,11 @@ extraction (capacitance only) with the schematics of the other blocks.
 ================================  ==============  ===========================  ===========================
 Parameter                         Value           Corner and seed              Source
 ================================  ==============  ===========================  ===========================
-SNDR, -1 dBFS at 0.98 MHz         57.58 dB        tt                           model on extracted array
-SNDR, worst                       56.21 dB        ff_hot, sample 5 of 10       model on extracted array
-SFDR                              72.15 dB        tt (69.18 ff_hot)            model on extracted array
-SFDR, worst                       66.28 dB        ff_hot, sample 5 of 10       model on extracted array
-ENOB, (SNDR - 1.76) / 6.02        9.27 bit        tt (9.04 worst)              model on extracted array
+SNDR, -1 dBFS at 0.98 MHz         57.71 dB        tt                           model on extracted array
+SNDR, worst                       56.22 dB        ff_hot, sample 9 of 10       model on extracted array
+SFDR                              72.90 dB        tt (69.80 ff_hot)            model on extracted array
+SFDR, worst                       65.70 dB        ff_hot, sample 8 of 10       model on extracted array
+ENOB, (SNDR - 1.76) / 6.02        9.29 bit        tt (9.05 worst)              model on extracted array
 DC set, largest code deviation    0.59 LSB        ff_hot (0.50 tt, ss_cold)    transistors, extracted
 DC set, with mismatch             0.83 LSB        tt, sample 2 of 5            transistors, extracted
 DNL, static                       -0.21 LSB       ff_hot (-0.20 tt)            model, noise off
@@ -100,7 +100,7 @@ Gain error, untrimmed             5.10 %          tt (4.69 to 5.94 %)          t
 Analog power, VDDA and VREF       18.8 uW         tt (25.0 uW ff_hot)          transistors, extracted
 Logic power                       197 uW          fast corner, default          OpenROAD flow
                                                   activity
-Figure of merit (Walden)          15.2 fJ/step    tt, analog power only        model and transistors
+Figure of merit (Walden)          15.0 fJ/step    tt, analog power only        model and transistors
 Power-down current                308 nA          ff_hot                       transistors, extracted
 Wake time to a good code          595 ns          every corner                 transistors, extracted
 Offset drift, 0.4 V to 0 V CM     0.825 mV        ff_hot, sample 1 of 20       schematic
@@ -116,10 +116,11 @@ The figure of merit divides the analog power at tt by 2^ENOB times the
 sample rate. DNL and INL are those of the model's static transfer (noise
 off) from a ramp of 1024 points an LSB, endpoint method (doc/model_records.rst,
 `make model-records` on the run folders of the same run). The model agrees
-with the transistors on the DC set within 3 LSB at tt and ss_cold and 2 LSB
-at ff_hot, against the 2 LSB that it must meet, so its SNDR is an estimate
-that leaves out a dynamic offset that the comparator's kick causes near
-full scale (design note 4.9).
+with the transistors on the DC set within 1 LSB at every corner. It takes
+the comparator's kick from a block run of its own: the kick lifts a top
+plate less when more of its bottom plates are pulled to VSS, so near full
+scale it adds 3.4 mV at tt to the comparator's input (2.7 mV at ff_hot,
+3.8 mV at ss_cold; design notes 4.9 and 6.4).
 switch_overstress is out of reach after three recorded attempts (design
 note 3.8).
 

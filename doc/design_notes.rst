@@ -208,7 +208,8 @@ What is left is the circuit's own steps: most fall in the 4 ns after each
 clock edge, where the comparator regenerates, the logic's outputs pass the
 kit buffers and the drivers switch the plates, and the 318 transistors are
 evaluated at every one of them. The budget stays open on the pending list
-(adc_dc_run_time) with this figure.
+(adc_dc_run_time) with this figure, until the DC set was shortened (note
+1.8).
 
 1.7 Timestep too small after the wider drivers
 ----------------------------------------------
@@ -250,6 +251,26 @@ next sign-off run then stopped adc_dc at tt at 5.3625 us and at ss_cold at
 6.50208 us, again just after clock edges. That run was stopped, the 7 um
 drivers and cshunt were taken out again, and the model takes the kick of
 the 3 um drivers from a block run of its own instead (note 6.4).
+
+1.8 The DC set was shortened to meet the run-time budget
+--------------------------------------------------------
+
+The plan asks for one adc_dc run at ss_cold in under 5 minutes, and for the
+DC set to be shortened or split if it takes longer. The deck of note 1.6
+with the 3 um drivers and the 23 levels of the DC set took 332 s alone
+(`signoff sim signoff/descentsar.toml adc_dc --corner ss_cold --samples 0`
+in the clean clone of 0f378f1, nothing else running), still over the
+budget. The 433 s of note 1.6 was timed on an earlier state of the deck and
+blocks.
+
+The 0.125 V levels between the quarter-volt ones were taken out:
+benches/dc_levels.py now places seven even levels from -0.75 to +0.75 V,
+the pair at +-1.5 LSB around mid-scale and the four pairs around the
+decision-4 thresholds, 17 levels after the warm-up frame. The ends of the
+line, the thresholds without tolerance and the mid-scale transition are all
+still converted, and the full-code linearity is the model's ramp in
+doc/model_records.rst. One run at ss_cold now takes 253 s alone, measured
+the same way, and gives 0.5 LSB and 16.0 uW there as before.
 
 2. Conversion logic
 ===================

@@ -46,8 +46,8 @@ ngspice and in clones of the project.
      - tests/test_cosim.py holds PD high from time zero and requires every
        output at 0 V, then the first VALID 550 to 700 ns after release.
        Bench adc_wake starts in power-down (rows pd_current, wake_time).
-       The Icarus reset test of row logic_reset is not built yet and is on
-       the pending list.
+       The Icarus reset test of bench logic raises PD at 139 points of a
+       frame and counts unknown outputs (row logic_reset, 0).
    * - DR-3
      - VALID rose only when DOUT changed, so a DC input lost every sample
        after the first, and the first code after wake-up could go unmarked.
@@ -71,8 +71,8 @@ ngspice and in clones of the project.
        slow, 85 C, 1.14 V crossing in a run outside CI
        (`signoff sim signoff/descentsar.toml dac_settle --corner ss_cold
        --at temp=85`). adc_dc converts levels 4 LSB to either side of the
-       decision-4 thresholds. The settling run on the whole sar_core is on
-       the pending list.
+       decision-4 thresholds. Bench core_settle times every jump of
+       sar_core in hold with the extracted array (row core_settle_time).
    * - DR-5
      - The model took alpha from cdac runs, which miss the switch junction,
        the comparator input and the wire loads on the top plate. An 11 fF
@@ -80,16 +80,17 @@ ngspice and in clones of the project.
      - medium
      - The model measures its steps and alpha on sar_core in hold with every
        top-plate load, and alpha must match within 0.4%.
-     - Row model_agreement at every corner, once the model exists. The model
-       is not built yet, and the row is on the pending list.
+     - Row model_agreement at every corner: 1 LSB at tt, ss_cold and ff_hot
+       in the CI run of 0f378f1, once the model also took the held gain of
+       the sampler and the comparator's kick (design notes 6.3 and 6.4).
    * - DR-6
      - A 1.14 um square MIM unit has 1.2996 um2 and breaks MIM.f (1.30 um2
        at least), so every unit would fail DRC.
      - high
      - Units are 1.15 um square (1.3225 um2, about 2.2 fF).
-     - blocks/cdac.py types out 1.15 um units. The cdac DRC of
-       signoff/cdac.toml and the layout script's own unit check wait for the
-       drawn array and are on the pending list.
+     - blocks/cdac.py types out 1.15 um units, and layout/cdac.py draws
+       them. The kit's DRC deck passes on the drawn array in
+       `signoff run signoff/cdac.toml`.
    * - DR-7
      - A fault aimed at a sampled row reruns 30 model runs, and whole
        converter runs take minutes each, which puts CI past its aim of
@@ -98,7 +99,9 @@ ngspice and in clones of the project.
      - Faults aim at rows without samples. One adc_dc run is timed at
        ss_cold.
      - .ci/run prints the time of each configuration. The README records the
-       adc_dc run time at tt and ss_cold.
+       adc_dc run time at ss_cold, 253 s alone with the DC set shortened
+       (design note 1.8), and the clean-clone CI run of 0f378f1 took 29
+       minutes with eight jobs.
    * - R2-1
      - The DC levels at 138 and 432 LSB are the decision-4 thresholds for
        alpha of 1. At alpha of 0.97 the thresholds move to 134 and 419 LSB,
@@ -113,8 +116,9 @@ ngspice and in clones of the project.
      - adc_dc at every corner and dac_settle_time. The gain errors of the
        adc_dc runs give alpha of 0.973 at ss_cold and 0.965 at ff_hot, which
        move the thresholds by at most 1.7 LSB, inside the 4 LSB placement.
-       Per-corner placement is on the pending list until the model measures
-       alpha.
+       model_agree now checks each pair against the model's own threshold
+       at every corner (row dc_levels_placed, 0), with the pairs placed at
+       0.948 times 138 and 432 LSB.
    * - R2-2
      - The model samples the input ideally and the transistor benches
        convert DC levels only, so nothing exercises the bootstrapped switch
@@ -125,9 +129,10 @@ ngspice and in clones of the project.
      - The model's sampler must take the held error of the switch pair,
        fitted against level and slope from a transistor run of the pair
        with its DAC load on a 0.98 MHz full-scale sine at each corner.
-     - Not built yet: the sine run of the switch pair and the model are on
-       the pending list. Bench switch_track holds the DC part of the held
-       error (row switch_track_error).
+     - The model's sampler deck runs sar_core on a 0.98 MHz full-scale sine
+       at the corner and seed of each model run and fits the held error of
+       each side (design note 6.3). Bench switch_track holds the DC part of
+       the held error (row switch_track_error).
    * - R3-1
      - After the tail is cut off at a late decision (common mode near 0 V),
        the winning latch node drains through the losing side's input device
@@ -138,9 +143,9 @@ ngspice and in clones of the project.
      - A weak long-channel PMOS keeper on each latch node, gated by the
        buffered node of its own side, so that it turns on only after that
        side has switched. Not applied yet.
-     - Bench cmp_offset prints energy_pj. The keeper and the comparator
-       topology are on the pending list. The keeper was tried in design
-       note 4.6: it raised energy and idle current, so it is not applied.
+     - Bench cmp_offset prints energy_pj. The comparator topology is on the
+       pending list. The keeper was tried in design note 4.6: it raised
+       energy and idle current, so it is not applied.
    * - R4-1
      - The comparator leaves out the cross-coupled PMOS stage of the
        specified StrongARM, and no run of the StrongARM with the equal
