@@ -44,5 +44,10 @@ Actrl_out [track cmpclk dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 
 +  dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid] to_pins
 
 .model ctrl     d_cosim    simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_ctrl.vvp"]
-.model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2}
+* The clock and the comparator reach the logic 0.1 ns after they cross half
+* of VDDD, both alike, so the order of the logic's inputs is that of the pins.
+* With the bridge's default of 1 ns, ngspice stopped on 'timestep too small'
+* in some runs as the logic's outputs switched 2 ns after a clock edge
+* (design note 1.9).
+.model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=0.1n fall_delay=0.1n
 .model to_pins  dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=0.1n t_fall=0.1n

@@ -272,6 +272,28 @@ still converted, and the full-code linearity is the model's ramp in
 doc/model_records.rst. One run at ss_cold now takes 253 s alone, measured
 the same way, and gives 0.5 LSB and 16.0 uW there as before.
 
+1.9 Timestep too small with the shorter DC set
+----------------------------------------------
+
+The clean-clone CI run of 08a4a4a, with the DC set of note 1.8, stopped the
+DC-set run of model_agree at ff_hot on 'timestep too small' at 2.84583 us,
+with the 3 um drivers. The logic's events showed TRACK falling there, 2 ns
+after the falling clock edge: 1 ns in the input bridge and 1 ns in d_cosim.
+Like the stops of note 1.7 it came just as the logic's outputs switched,
+with the step cut to 6.25e-21 s and no node or device named. On copies of
+that run, 0.2 ns logic edges and cshunt=1e-16 each moved the stop to a later
+clock edge (8.19 us and 5.85 us), while three changes ran it to its end: an
+input-bridge delay of 0.1 ns in place of 1 ns, a d_cosim delay of 0.2 ns,
+and a 0.2 V band between the input bridge's thresholds. The first two also
+ran through both stopped runs of note 1.7 with the 7 um drivers, tt sample 3
+and ff_hot, which no setting of note 1.7 had done.
+
+converter.inc now gives the input bridge 0.1 ns delays. The clock and the
+comparator's output are delayed alike, so the logic sees its inputs in the
+same order, and the outputs still switch within the reset half of the
+comparator, about 1.1 ns after the clock edge. Why the longer delay stops
+Newton's iterations was not found.
+
 2. Conversion logic
 ===================
 

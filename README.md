@@ -122,10 +122,10 @@ at the corner and seed of its own run. The kick is a property of the
 circuit that model_agree found: it meets a higher bottom-plate impedance on
 plates held at VREF through the driver PMOS than on plates pulled to VSS,
 and turns late decisions near full scale. 7 um PMOS fingers balance it, but
-the converter runs stopped on 'timestep too small' with them in two sign-off
-runs, also with 0.1 fF from every node to ground, so the drivers stay at
-3 um and the model takes the kick from a run of its own (design notes 4.9,
-1.7 and 6.4).
+with them ngspice stopped converter runs on 'timestep too small' in every
+sign-off run tried, also with 0.1 fF from every node to ground, so the
+drivers stay at 3 um and the model takes the kick from a run of its own
+(design notes 4.9, 1.7 and 6.4).
 `make model-records` writes the model's full-code ramp (DNL and
 INL) and SNDR against input frequency at each corner into
 doc/model_records.rst with its plots, from the run folders of a sign-off
