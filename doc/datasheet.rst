@@ -52,8 +52,8 @@ Cycles     Phase         Action
 PD resets every register of the logic asynchronously, holds TRACK, CMPCLK
 and the bottom-plate controls low and stops the bootstrap charging. After
 PD falls, two synchroniser cycles and one bootstrap cycle precede the first
-frame, and the first code within 3 LSB of the settled code is valid 595 ns
-after release at every corner.
+frame, and the first code within 3 LSB of the settled code is valid 594 ns
+after release at every corner (bench adc_wake, run of section 5).
 
 4. Conversion technique
 =======================
@@ -76,7 +76,7 @@ charged from VDDA in every frame, so no stability or start-up run applies.
 =============================
 
 The table below gives the figures of the sign-off part of the clean-clone
-CI run of commit 0f378f1 (2026-12-25, `signoff run
+CI run of commit dfb77ee (2026-12-25, `signoff run
 signoff/descentsar.toml -j 8` inside `bash .ci/run`) unless a row names
 another run. Corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs
 passives) and ff_hot (1.26 V, 85 C, bcs passives). Mismatch figures are
@@ -91,18 +91,18 @@ SNDR, worst                       56.22 dB        ff_hot, sample 9 of 10       m
 SFDR                              72.90 dB        tt (69.80 ff_hot)            model on extracted array
 SFDR, worst                       65.70 dB        ff_hot, sample 8 of 10       model on extracted array
 ENOB, (SNDR - 1.76) / 6.02        9.29 bit        tt (9.05 worst)              model on extracted array
-DC set, largest code deviation    0.59 LSB        ff_hot (0.50 tt, ss_cold)    transistors, extracted
-DC set, with mismatch             0.83 LSB        tt, sample 2 of 5            transistors, extracted
+DC set, largest code deviation    0.50 LSB        every corner                 transistors, extracted
+DC set, with mismatch             0.67 LSB        tt, samples 1, 2, 4 of 5     transistors, extracted
 DNL, static                       -0.21 LSB       ff_hot (-0.20 tt)            model, noise off
 INL, static                       -0.37 LSB       ff_hot (-0.31 tt)            model, noise off
 Offset, untrimmed                 0 LSB           every corner (0 to 1 seeds)  transistors, extracted
 Gain error, untrimmed             5.10 %          tt (4.69 to 5.94 %)          transistors, extracted
-Analog power, VDDA and VREF       18.8 uW         tt (25.0 uW ff_hot)          transistors, extracted
+Analog power, VDDA and VREF       18.6 uW         tt (24.4 uW ff_hot)          transistors, extracted
 Logic power                       197 uW          fast corner, default          OpenROAD flow
                                                   activity
-Figure of merit (Walden)          15.0 fJ/step    tt, analog power only        model and transistors
+Figure of merit (Walden)          14.8 fJ/step    tt, analog power only        model and transistors
 Power-down current                308 nA          ff_hot                       transistors, extracted
-Wake time to a good code          595 ns          every corner                 transistors, extracted
+Wake time to a good code          594 ns          every corner                 transistors, extracted
 Offset drift, 0.4 V to 0 V CM     0.825 mV        ff_hot, sample 1 of 20       schematic
 Comparator noise, estimate        0.567 mV rms    ff_hot (0.370 ss_cold)       schematic, .noise
 Comparator decision time          2.81 ns         ss_cold at 85 C              schematic

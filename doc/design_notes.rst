@@ -269,8 +269,9 @@ the pair at +-1.5 LSB around mid-scale and the four pairs around the
 decision-4 thresholds, 17 levels after the warm-up frame. The ends of the
 line, the thresholds without tolerance and the mid-scale transition are all
 still converted, and the full-code linearity is the model's ramp in
-doc/model_records.rst. One run at ss_cold now takes 253 s alone, measured
-the same way, and gives 0.5 LSB and 16.0 uW there as before.
+doc/model_records.rst. One run at ss_cold of that deck (08a4a4a) took
+253 s alone, measured the same way, and gave 0.5 LSB and 16.0 uW there as
+before.
 
 1.9 Timestep too small with the shorter DC set
 ----------------------------------------------
@@ -286,13 +287,17 @@ clock edge (8.19 us and 5.85 us), while three changes ran it to its end: an
 input-bridge delay of 0.1 ns in place of 1 ns, a d_cosim delay of 0.2 ns,
 and a 0.2 V band between the input bridge's thresholds. The first two also
 ran through both stopped runs of note 1.7 with the 7 um drivers, tt sample 3
-and ff_hot, which no setting of note 1.7 had done.
+and ff_hot. cshunt=1e-16 had done that too and then stopped two other runs
+of a whole sign-off run, so these copies show no more than that the cases
+seen so far run through.
 
 converter.inc now gives the input bridge 0.1 ns delays. The clock and the
 comparator's output are delayed alike, so the logic sees its inputs in the
 same order, and the outputs still switch within the reset half of the
 comparator, about 1.1 ns after the clock edge. Why the longer delay stops
-Newton's iterations was not found.
+Newton's iterations was not found. The clean-clone CI run of dfb77ee ran
+all eleven DC-set runs through, and one adc_dc run at ss_cold takes 261 s
+alone with the new bridge.
 
 2. Conversion logic
 ===================
@@ -649,8 +654,8 @@ or two of the eleven DC-set runs of each sign-off run, always about 2 ns
 after a falling clock edge, where a DP or DN line switches a weight. The
 run that stopped moved with every setting tried (reltol 1e-3 or 2e-3,
 rshunt, a 2 ns step limit, trtol, gmin, xmu, minbreak, 0.3 ns edges on the
-logic outputs), and with the 3 um PMOS no such stop has been seen. The
-drivers are back at 3 um. A second try with 0.1 fF from every node to
+logic outputs), and with the 3 um PMOS no such stop had been seen. The
+drivers are back at 3 um (a stop with them came later, note 1.9). A second try with 0.1 fF from every node to
 ground also stopped two runs of the next sign-off run (note 1.7).
 
 The kick therefore stays in the circuit. What it does is bounded: it acts
@@ -658,7 +663,8 @@ on decisions whose held difference is within a few millivolts, those
 decisions are covered by the redundancy up to decision 7, and it grows with
 the units that one side has pulled down beyond the other, that is with the
 input. Its effect on the codes is mostly a gain error, and the DC set stays
-within 0.59 LSB of its straight line at every corner. The model takes the
+within 0.59 LSB of its straight line at every corner (CI run of 0f378f1;
+0.50 LSB on the shorter DC set in the CI run of dfb77ee). The model takes the
 kick from a block run of its own (note 6.4).
 
 5. DAC array layout

@@ -81,7 +81,7 @@ ngspice and in clones of the project.
      - The model measures its steps and alpha on sar_core in hold with every
        top-plate load, and alpha must match within 0.4%.
      - Row model_agreement at every corner: 1 LSB at tt, ss_cold and ff_hot
-       in the CI run of 0f378f1, once the model also took the held gain of
+       in the CI runs of 0f378f1 and dfb77ee, once the model also took the held gain of
        the sampler and the comparator's kick (design notes 6.3 and 6.4).
    * - DR-6
      - A 1.14 um square MIM unit has 1.2996 um2 and breaks MIM.f (1.30 um2
@@ -99,9 +99,10 @@ ngspice and in clones of the project.
      - Faults aim at rows without samples. One adc_dc run is timed at
        ss_cold.
      - .ci/run prints the time of each configuration. The README records the
-       adc_dc run time at ss_cold, 253 s alone with the DC set shortened
-       (design note 1.8), and the clean-clone CI run of 0f378f1 took 29
-       minutes with eight jobs.
+       adc_dc run time at ss_cold, 261 s alone with the DC set shortened
+       (design notes 1.8 and 1.9). The clean-clone CI run of dfb77ee took
+       30.6 minutes with eight jobs, just over the aim, and the one of
+       0f378f1, with the longer DC set, 28.6 minutes.
    * - R2-1
      - The DC levels at 138 and 432 LSB are the decision-4 thresholds for
        alpha of 1. At alpha of 0.97 the thresholds move to 134 and 419 LSB,

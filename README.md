@@ -52,8 +52,10 @@ sizing/gmid.py makes from the kit models.
 
 Every figure below comes from the sign-off part of one clean-clone CI run
 (`bash .ci/run`, which calls `signoff run signoff/descentsar.toml -j 8`) of
-commit 0f378f1 (2026-12-25, spec check SPECMIN min), at the three locked corners (tt: 1.2 V, 27 C; ss_cold: 1.14 V,
--40 C; ff_hot: 1.26 V, 85 C), with five fixed-seed mismatch samples of the
+commit dfb77ee (2026-12-25; spec check 27 min, 30.6 min in all against the
+plan's aim of 30, which the run of 0f378f1 met in 28.6 min), at the three
+locked corners (tt: 1.2 V, 27 C; ss_cold: 1.14 V, -40 C; ff_hot: 1.26 V,
+85 C), with five fixed-seed mismatch samples of the
 DC set at tt, twenty of the comparator and ten of the model at each corner.
 The converter rows (adc_dc, adc_wake), dac_settle_time, core_settle_time
 and the model's block runs simulate the drawn cdac from its extraction
@@ -64,12 +66,12 @@ loads.
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | convert_tt, DC set at typical (adc_dc.max_dev_lsb) | at most 3 LSB | 0.50 LSB | tt | extracted array | met |
-| dc_linearity, DC set at every corner | at most 3 LSB | 0.59 LSB | ff_hot (0.50 tt and ss_cold) | extracted array | met |
-| dc_linearity_mismatch, five seeds | at most 3 LSB | 0.83 LSB | tt sample 2 | extracted array | met |
-| power, VDDA and VREF at 2 MS/s (adc_dc.power_uw) | at most 40 uW | 18.8 uW | tt (16.1 ss_cold, 25.0 ff_hot) | extracted array | met |
+| dc_linearity, DC set at every corner | at most 3 LSB | 0.50 LSB | every corner | extracted array | met |
+| dc_linearity_mismatch, five seeds | at most 3 LSB | 0.67 LSB | tt samples 1, 2 and 4 | extracted array | met |
+| power, VDDA and VREF at 2 MS/s (adc_dc.power_uw) | at most 40 uW | 18.6 uW | tt (16.0 ss_cold, 24.4 ff_hot) | extracted array | met |
 | pd_current, VDDA and VREF in power-down (adc_wake.ipd_na) | at most 500 nA | 308 nA | ff_hot | extracted array | met |
-| wake_time, release to the first code within 3 LSB | at most 1000 ns | 595 ns | every corner | extracted array | met |
-| wake_one_period (stretch) | at most 500 ns | 595 ns | every corner | extracted array | missed, gates nothing |
+| wake_time, release to the first code within 3 LSB | at most 1000 ns | 594 ns | every corner | extracted array | met |
+| wake_one_period (stretch) | at most 500 ns | 594 ns | every corner | extracted array | missed, gates nothing |
 | cmp_offset_cm, offset change from 0.4 V to 0 V common mode, 20 seeds | at most 1.2 mV | 0.825 mV | ff_hot sample 1 | schematic | met |
 | cmp_offset_cm_3sigma (stretch) | at most 1.2 mV | 0.733 mV | tt | schematic | met |
 | cmp_reset_equal, reset phases with OUTP equal to OUTN | 0 | 0 | every corner | schematic | met |
@@ -183,11 +185,12 @@ against the plan's budget of 5 minutes:
 | the same with wide driver fingers (72 driver devices) | 372 s | alone; the rule stopped three mismatch samples of the whole run, so it was not kept |
 | wide driver fingers, gear, reltol 2e-3, 5 ns step limit | 433 s | alone, on an earlier state of the blocks |
 | the same deck in the clean clone of 0f378f1 | 332 s | alone |
-| the same deck with the DC set shortened to 17 levels | 253 s | alone; the present deck |
+| the same deck with the DC set shortened to 17 levels (08a4a4a) | 253 s | alone |
+| the same with the input bridge at 0.1 ns (design note 1.9) | 261 s | alone; the present deck |
 
-The budget is met with the shorter DC set (design note 1.8): seven even
-levels from -0.75 to +0.75 V, the pair around mid-scale and the four pairs
-around the decision-4 thresholds. Design note 1.6 gives the four-frame
+The budget is met with the shorter DC set (design note 1.8), 261 s for the
+present deck: seven even levels from -0.75 to +0.75 V, the pair around
+mid-scale and the four pairs around the decision-4 thresholds. Design note 1.6 gives the four-frame
 trials behind the earlier changes (step limit, tolerance, integration rule,
 KLU, the logic's edges, the clock pin, fingered devices) with their
 iterations and steps, and what each gave.
