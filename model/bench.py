@@ -24,7 +24,6 @@ LSB = 0.8 / 512
 def describe(parameters):
     """Lines for the run log; none holds an equals sign, so none reads as a figure."""
     mv = lambda values: " ".join(f"{1e3 * value:8.3f}" for value in values)
-    pulled = sum(JUMPS[:blocks.KICK_WEIGHTS])
     lines = [
         f"* model parameters at {parameters.temp_k - 273.15:g} C, from sar_core and the comparator in this run",
         f"* jumps (units)            {' '.join(f'{jump:8d}' for jump in JUMPS)}",
@@ -41,7 +40,8 @@ def describe(parameters):
         f"* comparator offset (mV)       {mv(parameters.offset)}",
         f"* comparator noise from .noise, an estimate (mV rms)  {mv(parameters.noise_rms)} at 0 V and 0.4 V",
         f"* comparator's differential kick (mV)  {1e3 * parameters.kick_at_balance:.3f} with both sides alike,"
-        f" {1e3 * parameters.kick_per_unit * pulled:+.3f} more with the {pulled} units of P weights 1 to {blocks.KICK_WEIGHTS} pulled down",
+        f" {1e3 * parameters.kick_per_unit * blocks.KICK_UNITS:+.3f} more with the {blocks.KICK_UNITS} units"
+        f" of P weights 1 to {blocks.KICK_WEIGHTS} pulled down",
         f"* unit capacitor {parameters.unit_f * 1e15:.4f} fF",
         f"* top plates (pF)  P {parameters.ctop_p * 1e12:.4f}  N {parameters.ctop_n * 1e12:.4f}"
         f"  kT/C (uV rms)  P {1e6 * parameters.ktc_rms(parameters.ctop_p):.1f}  N {1e6 * parameters.ktc_rms(parameters.ctop_n):.1f}",

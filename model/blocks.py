@@ -192,30 +192,17 @@ def search_path(first_side):
     return ["p" if high else "n" for high in decisions[:-1, 0]]
 
 
-def core_deck(run, first_side, max_step="1n"):
-    weights = len(JUMPS)
-    path = search_path(first_side)
-    times = [(7.5 + k) * PERIOD for k in range(weights)]
-    stop = (7 + weights) * PERIOD + 1e-9
-    sources, pins = [], {}
-    for k in range(weights):
-        side = path[k]
-        name = f"d{side}{k + 1}"
-        edge = times[k]
+def hold_deck(run, title, raised, vinp, vinn, stop, measures, max_step="1n"):
+    """sar_core tracking vinp and vinn until TRACK falls in cycle 5, then held
+    with the comparator clocked from cycle 6 on; each control line in raised
+    ({"dp3": time, ...}, in that order) rises at its time, the others stay low."""
+    sources = []
+    for name, edge in raised.items():
         sources.append(f"V{name} {name}_source VSS pwl(0 0 {edge * 1e9:.4f}n 0 {edge * 1e9 + 0.1:.4f}n {{vddd}})")
         sources.append(f"R{name} {name}_source {name}_pin 50")
-        pins[name] = f"{name}_pin"
-    dp = " ".join(pins.get(f"dp{k + 1}", "low_pin") for k in range(weights))
-    dn = " ".join(pins.get(f"dn{k + 1}", "low_pin") for k in range(weights))
-    measures = [
-        f"meas tran vp_reset find v(xcore.topp) at={6 * PERIOD - 0.3e-9:.6e}",
-        f"meas tran vn_reset find v(xcore.topn) at={6 * PERIOD - 0.3e-9:.6e}",
-        'echo "result vp_reset $&vp_reset"',
-        'echo "result vn_reset $&vn_reset"',
-    ]
-    measures += plate_measures("vp", "vn", [(7 + n) * PERIOD - 0.3e-9 for n in range(weights + 1)])
-    measures += kick_measures("kb", [6 * PERIOD])
-    return run.preamble(f"model: DAC steps of sar_core in hold, pattern {first_side}") + f"""
+    dp = " ".join(f"dp{k + 1}_pin" if f"dp{k + 1}" in raised else "low_pin" for k in range(len(JUMPS)))
+    dn = " ".join(f"dn{k + 1}_pin" if f"dn{k + 1}" in raised else "low_pin" for k in range(len(JUMPS)))
+    return run.preamble(title) + f"""
 {sar_core_definition()}
 
 {CORE_SUPPLIES}
@@ -227,8 +214,8 @@ Vlow   low_source   VSS 0
 Rlow   low_source   low_pin 50
 {chr(10).join(sources)}
 
-Vinp   inp_source   VSS 0.4
-Vinn   inn_source   VSS 0.4
+Vinp   inp_source   VSS {vinp}
+Vinn   inn_source   VSS {vinn}
 Rinp   inp_source   VINP 50
 Rinn   inn_source   VINN 50
 
@@ -246,6 +233,22 @@ tran 0.1n {stop * 1e9:.4f}n 0 {max_step} uic
 .endc
 .end
 """
+
+
+def core_deck(run, first_side, max_step="1n"):
+    weights = len(JUMPS)
+    path = search_path(first_side)
+    raised = {f"d{path[k]}{k + 1}": (7.5 + k) * PERIOD for k in range(weights)}
+    stop = (7 + weights) * PERIOD + 1e-9
+    measures = [
+        f"meas tran vp_reset find v(xcore.topp) at={6 * PERIOD - 0.3e-9:.6e}",
+        f"meas tran vn_reset find v(xcore.topn) at={6 * PERIOD - 0.3e-9:.6e}",
+        'echo "result vp_reset $&vp_reset"',
+        'echo "result vn_reset $&vn_reset"',
+    ]
+    measures += plate_measures("vp", "vn", [(7 + n) * PERIOD - 0.3e-9 for n in range(weights + 1)])
+    measures += kick_measures("kb", [6 * PERIOD])
+    return hold_deck(run, f"model: DAC steps of sar_core in hold, pattern {first_side}", raised, 0.4, 0.4, stop, measures, max_step)
 
 
 def steps_from_patterns(results_p, results_n):
@@ -288,6 +291,7 @@ KICK_WINDOW = 0.5e-9
 # that imbalance.
 KICK_LEVEL = 0.75
 KICK_WEIGHTS = 7
+KICK_UNITS = sum(JUMPS[:KICK_WEIGHTS])
 KICK_EVALUATIONS = 3
 
 
@@ -310,47 +314,11 @@ def kick_measures(name, edges):
 
 
 def kick_deck(run):
-    sources, pins = [], []
-    for k in range(KICK_WEIGHTS):
-        edge = (6.5 + k) * PERIOD
-        sources.append(f"Vdp{k + 1} dp{k + 1}_source VSS pwl(0 0 {edge * 1e9:.4f}n 0 {edge * 1e9 + 0.1:.4f}n {{vddd}})")
-        sources.append(f"Rdp{k + 1} dp{k + 1}_source dp{k + 1}_pin 50")
-        pins.append(f"dp{k + 1}_pin")
-    dp = " ".join(pins + ["low_pin"] * (len(JUMPS) - KICK_WEIGHTS))
-    dn = " ".join(["low_pin"] * len(JUMPS))
+    raised = {f"dp{k + 1}": (6.5 + k) * PERIOD for k in range(KICK_WEIGHTS)}
     edges = [(6 + KICK_WEIGHTS + n) * PERIOD for n in range(KICK_EVALUATIONS)]
     stop = edges[-1] + 0.5 * PERIOD
-    return run.preamble("model: the comparator's kick with the P side pulled down") + f"""
-{sar_core_definition()}
-
-{CORE_SUPPLIES}
-Vtrack track_source VSS pwl(0 0 62.5n 0 62.6n {{vddd}} 171.875n {{vddd}} 171.975n 0)
-Rtrack track_source track_pin 50
-Vclk   clk_source   VSS pulse(0 {{vddd}} 187.5n 0.1n 0.1n 15.525n 31.25n)
-Rclk   clk_source   clk_pin 50
-Vlow   low_source   VSS 0
-Rlow   low_source   low_pin 50
-{chr(10).join(sources)}
-
-Vinp   inp_source   VSS {0.4 + KICK_LEVEL / 2}
-Vinn   inn_source   VSS {0.4 - KICK_LEVEL / 2}
-Rinp   inp_source   VINP 50
-Rinn   inn_source   VINN 50
-
-Xcore VDDA VREF VSS VINP VINN track_pin pd_pin clk_pin
-+ {dp}
-+ {dn}
-+ outp outn sar_core
-
-.csparam clk_half={{vdd/2}}
-.control
-set num_threads=1
-save v(xcore.topp) v(xcore.topn) v(xcore.clk_a)
-tran 0.1n {stop * 1e9:.4f}n 0 1n uic
-{chr(10).join(kick_measures("ki", edges))}
-.endc
-.end
-"""
+    return hold_deck(run, "model: the comparator's kick with the P side pulled down", raised,
+                     0.4 + KICK_LEVEL / 2, 0.4 - KICK_LEVEL / 2, stop, kick_measures("ki", edges))
 
 
 def kick_from(results_p, results_n, results_kick):
@@ -358,7 +326,7 @@ def kick_from(results_p, results_n, results_kick):
     unit that the P side has pulled to VSS beyond the N side."""
     at_balance = (expect(results_p, "core_p", ["kb0"])[0] + expect(results_n, "core_n", ["kb0"])[0]) / 2
     pulled = expect(results_kick, "kick", [f"ki{n}" for n in range(KICK_EVALUATIONS)]).mean()
-    return at_balance, (pulled - at_balance) / sum(JUMPS[:KICK_WEIGHTS])
+    return at_balance, (pulled - at_balance) / KICK_UNITS
 
 
 # -----------------------------------------------------------------------------

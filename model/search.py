@@ -68,12 +68,14 @@ def convert_sides(topp, topn, steps_p, steps_n, compare=None, cross_p=None, cros
     # units pulled to VSS on the P side less those on the N side
     imbalance = np.zeros(p.size)
     decisions = np.zeros((DECISIONS, p.size), dtype=bool)
+    # what the comparator sees at decision k: the held difference and the kick
+    decide = lambda k: compare(k, p - n + at_balance + per_unit * imbalance, (p + n) / 2)
     for k in range(len(JUMPS)):
-        decisions[k] = compare(k, p - n + at_balance + per_unit * imbalance, (p + n) / 2)
+        decisions[k] = decide(k)
         p = np.where(decisions[k], p - steps_p[k], p - cross_n[k])
         n = np.where(decisions[k], n - cross_p[k], n - steps_n[k])
         imbalance = imbalance + np.where(decisions[k], JUMPS[k], -JUMPS[k])
-    decisions[-1] = compare(len(JUMPS), p - n + at_balance + per_unit * imbalance, (p + n) / 2)
+    decisions[-1] = decide(len(JUMPS))
     return decisions, weighted_sum(decisions)
 
 
