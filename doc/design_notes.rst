@@ -655,8 +655,9 @@ after a falling clock edge, where a DP or DN line switches a weight. The
 run that stopped moved with every setting tried (reltol 1e-3 or 2e-3,
 rshunt, a 2 ns step limit, trtol, gmin, xmu, minbreak, 0.3 ns edges on the
 logic outputs), and with the 3 um PMOS no such stop had been seen. The
-drivers are back at 3 um (a stop with them came later, note 1.9). A second try with 0.1 fF from every node to
-ground also stopped two runs of the next sign-off run (note 1.7).
+drivers are back at 3 um (a stop with them came later, note 1.9). A second
+try with 0.1 fF from every node to ground also stopped two runs of the next
+sign-off run (note 1.7).
 
 The kick therefore stays in the circuit. What it does is bounded: it acts
 on decisions whose held difference is within a few millivolts, those
