@@ -31,13 +31,16 @@ include flow/Makefile.inc
 # -----------------------------------------------------------------------------
 # Generated netlists and bench inputs
 # -----------------------------------------------------------------------------
-generated: blocks/cdac.sp benches/adc_dc_levels.txt benches/adc_dc_input.inc
+generated: blocks/cdac.sp benches/adc_dc_levels.txt benches/adc_dc_input.inc tests/cases/stress_levels.txt
 
 blocks/cdac.sp: blocks/cdac.py | venv
 	$(PYTHON) blocks/cdac.py > $@
 
 benches/adc_dc_levels.txt benches/adc_dc_input.inc &: benches/dc_levels.py | venv
 	$(PYTHON) benches/dc_levels.py
+
+tests/cases/stress_levels.txt: tests/cases/stress_levels.py | venv
+	$(PYTHON) tests/cases/stress_levels.py
 
 # -----------------------------------------------------------------------------
 # Tests and runs
@@ -127,3 +130,15 @@ model-records: venv
 clean:
 	rm -rf build
 
+
+# -----------------------------------------------------------------------------
+# Converter stress set, run outside CI
+# -----------------------------------------------------------------------------
+# 48 nine-frame runs of the adc_dc deck at the seeded levels of
+# tests/cases/stress_levels.txt, 16 at each corner, STRESS_JOBS at a time.
+# Prints each run's state and time and the count of runs that stopped.
+STRESS_JOBS ?= 4
+
+.PHONY: stress
+stress: all
+	$(PYTHON) benches/stress.py --jobs $(STRESS_JOBS) --out build/stress

@@ -14,13 +14,15 @@ adc_dc: descentsar converts the DC set at 2 MS/s
 
 * This long run is timed against the plan's 5-minute budget, and its time is
 * in the device evaluations at every step. A reltol of 2e-3 cuts the Newton
-* work, and a step limit of 5 ns instead of the print step lets the hold
-* phases run on long steps. The trapezoidal rule took a fifth fewer steps
-* again but stopped with 'timestep too small' on three of five mismatch
-* samples at tt, and with xmu 0.45 or a larger iteration limit at ss_cold
-* and on the same samples, so the configuration's gear stays. At ss_cold
-* the codes are those of reltol 1e-3 but at 0 V, on the 511 to 512
-* transition. Design note 1.6 records what each change gave.
+* work; at ss_cold its codes are those of reltol 1e-3 but on the 511 to 512
+* transition. The trapezoidal rule took a fifth fewer steps but stopped with
+* 'timestep too small' on three of five mismatch samples at tt, so the
+* configuration's gear stays (design note 1.6).
+*
+* The step is capped at 1 ns. With a 5 ns cap some inputs stopped the run on
+* 'timestep too small' just after a clock edge, and which ones moved with
+* every change of block, deck or option; the stress set of `make stress`
+* runs through with 1 ns at about the same run time (design note 1.10).
 .options reltol=2e-3
 
 * ------------------------------
@@ -29,7 +31,7 @@ adc_dc: descentsar converts the DC set at 2 MS/s
 .control
 set num_threads=1
 save v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) Vvdda#branch Vvref#branch
-tran 0.5n $&tstop 0 5n uic
+tran 0.5n $&tstop 0 1n uic
 meas tran idda avg i(Vvdda) from=$&tpower to=$&tstop
 meas tran iref avg i(Vvref) from=$&tpower to=$&tstop
 let power_uw = -1e6 * (idda * vsupply + iref * vreference)
