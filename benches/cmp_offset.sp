@@ -1,14 +1,17 @@
 cmp_offset comparator offset against input common mode
 * ----------------------------------------------------------------------------
-* cmp_offset.sp   comparator offset drift and reset hold
+* cmp_offset.sp   comparator offset drift with common mode
 * ----------------------------------------------------------------------------
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* Common modes from cm_high down to cm_low in cm_points even steps. The
+* model runs this deck with five of them through .param values of its own.
+.param cm_high=0.4 cm_low=0 cm_points=2
+.csparam cm_high={cm_high} cm_low={cm_low} cm_points={cm_points}
 
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
-* The comparator has its own VDDA source so its charge can be integrated apart
-* from the clock buffer and the output loads.
 VDDA  vdda  0 {vdd}
 VDDC  vddc  0 {vdd}
 
@@ -23,18 +26,16 @@ CCKW  cmpclk 0 5f
 * ----------------------------------------------------------------------------
 * Inputs with the DAC load
 * ----------------------------------------------------------------------------
-* Each side is a common-mode source, a DC step for the search and a square
-* wave for the clocked run, in series, then 1k into the top-plate capacitor.
+* Each side is a common-mode source and a DC step for the search, in series,
+* then 1k into the top-plate capacitor.
 VCMP  cmp   0     0.4
 VDP   dp    cmp   0
-VSQP  inpsrc dp   pulse(0 0 0 10p 10p 31.2n 62.5n)
-RINP  inpsrc inp  1k
+RINP  dp    inp   1k
 XCIP  inp 0 cap_cmim w=27.7u l=27.7u
 
 VCMN  cmn   0     0.4
 VDN   dn    cmn   0
-VSQN  innsrc dn   pulse(0 0 0 10p 10p 31.2n 62.5n)
-RINN  innsrc inn  1k
+RINN  dn    inn   1k
 XCIN  inn 0 cap_cmim w=27.7u l=27.7u
 
 * ----------------------------------------------------------------------------
@@ -46,148 +47,82 @@ XLDN  loadn outn vddc 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(cmpclk) v(outp) v(outn) v(vdda) i(vdda)
-
-* Results stay in the const plot, and each transient's plot is dropped after
-* its measures are copied out.
-let cmlist    = vector(2)
-let cmlist[0] = 0.4
-let cmlist[1] = 0
-let vos       = vector(2)
-let vsupply   = 0
-let leak      = 0
-let delaymax  = 0
-let energy    = 0
-let equal     = 0
+save v(outp) v(outn)
 
 * ----------------------------------------------------------------------------
 * Offset search
 * ----------------------------------------------------------------------------
-* Twelve halving steps over +-51.2 mV leave 12.5 uV of uncertainty. Each step
-* is one short transient that resets and then evaluates once. Every transient
-* caps its step at 50 ps, because without it gear stopped with 'timestep too
-* small' at a clock edge of the clocked run.
+* Each step is one short transient that resets, evaluates once from 2 ns and
+* reads the SR latch at 9 ns, 4 ns past the slowest decision of cmp_clock.
+* Steps are capped at 50 ps, because gear stopped with 'timestep too small'
+* at a clock edge without it. The first common mode takes twelve halving
+* steps over +-51.2 mV, which leave 12.5 uV of uncertainty. The next ones
+* start from the offset before them with eight steps over +-3.2 mV, and
+* search the whole range again if they end at its edge.
+let vos = vector(cm_points)
 let icm = 0
-repeat 2
-  let cm = cmlist[icm]
+while icm lt cm_points
+  let cm = cm_high - icm * (cm_high - cm_low) / (cm_points - 1)
   alter vcmp dc = $&cm
   alter vcmn dc = $&cm
-  alter @vsqp[pulse] = [ 0 0 0 10p 10p 31.2n 62.5n ]
-  alter @vsqn[pulse] = [ 0 0 0 10p 10p 31.2n 62.5n ]
-  let d = 0
-  let step = 25.6m
-  repeat 12
-    let dhalf = d / 2
-    let dneg  = -d / 2
-    alter vdp dc = $&dhalf
-    alter vdn dc = $&dneg
-    tran 20p 17n 0 50p
-    meas tran vop find v(outp) at=17n
-    meas tran von find v(outn) at=17n
-    meas tran vsup find v(vdda) at=0
-    set run = $curplot
-    setplot const
-    let vsupply = {$run}.vsup
-    let high = {$run}.vop - {$run}.von
-    if high > 0
-      let d = d - step
-    else
-      let d = d + step
+  let start = 0
+  let span = 25.6m
+  let count = 12
+  if icm gt 0
+    let start = vos[icm - 1]
+    let span = 1.6m
+    let count = 8
+  end
+  let searching = 1
+  while searching
+    let d = start
+    let step = span
+    let i = 0
+    while i lt count
+      let dhalf = d / 2
+      let dneg  = -d / 2
+      alter vdp dc = $&dhalf
+      alter vdn dc = $&dneg
+      tran 20p 9n 0 50p
+      meas tran vop find v(outp) at=9n
+      meas tran von find v(outn) at=9n
+      set run = $curplot
+      setplot const
+      let high = {$run}.vop - {$run}.von
+      if high gt 0
+        let d = d - step
+      else
+        let d = d + step
+      end
+      let step = step / 2
+      destroy $run
+      setplot const
+      let i = i + 1
     end
-    let step = step / 2
-    destroy $run
-    setplot const
+    let searching = 0
+    if abs(d - start) gt 2 * span - 3 * step
+      if count lt 12
+        let start = 0
+        let span = 25.6m
+        let count = 12
+        let searching = 1
+      end
+    end
   end
   let vos[icm] = d
-  let icm = icm + 1
-end
-
-* ----------------------------------------------------------------------------
-* Clocked run at 0.1 LSB around each offset
-* ----------------------------------------------------------------------------
-* The square wave flips the 0.16 mV input at every falling clock edge, so the
-* outputs toggle from decision 2 on. Decision 1 follows an unknown latch state
-* and is not timed, but its reset phase is counted. A reset phase counts as
-* equal when |OUTP - OUTN| falls below VDDA/2 anywhere in it.
-let half = vsupply / 2
-let icm = 0
-repeat 2
-  let cm = cmlist[icm]
-  let dhalf = vos[icm] / 2
-  let dneg  = -vos[icm] / 2
-  alter vcmp dc = $&cm
-  alter vcmn dc = $&cm
-  alter vdp dc = $&dhalf
-  alter vdn dc = $&dneg
-  alter @vsqp[pulse] = [ 0.08m -0.08m 18n 100p 100p 31.15n 62.5n ]
-  alter @vsqn[pulse] = [ -0.08m 0.08m 18n 100p 100p 31.15n 62.5n ]
-  tran 20p 222n 0 50p
-  set run = $curplot
-  let gap = abs(v(outp) - v(outn))
-
-  setplot const
-  let k = 2
-  repeat 6
-    setplot $run
-    meas tran tclk when v(cmpclk)=$&half rise=$&k
-    meas tran tcross when v(outp)=v(outn) td=$&tclk cross=1
-    setplot const
-    let dt = {$run}.tcross - {$run}.tclk
-    if dt > delaymax
-      let delaymax = dt
-    end
-    let k = k + 1
-  end
-
-  let k = 1
-  repeat 7
-    setplot $run
-    meas tran tfall when v(cmpclk)=$&half fall=$&k
-    let tend = tfall + 15.6n
-    meas tran gapmin min gap from=$&tfall to=$&tend
-    setplot const
-    let gapmin = {$run}.gapmin
-    if gapmin < half
-      let equal = equal + 1
-    end
-    let k = k + 1
-  end
-
-  setplot $run
-  meas tran tstart when v(cmpclk)=$&half rise=2
-  meas tran tstop  when v(cmpclk)=$&half rise=7
-  meas tran charge integ i(vdda) from=$&tstart to=$&tstop
-  meas tran ileak avg i(vdda) from=210n to=220n
-  setplot const
-  let e = -{$run}.charge * vsupply / 5
-  let idle = -{$run}.ileak
-  if idle > leak
-    let leak = idle
-  end
-  if e > energy
-    let energy = e
-  end
-  destroy $run
-  setplot const
+  echo "result vos$&icm $&d"
   let icm = icm + 1
 end
 
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
-let vos04_mv  = vos[0] * 1000
-let vos0_mv   = vos[1] * 1000
-let dvos_mv   = abs(vos[0] - vos[1]) * 1000
-let delay_ns  = delaymax * 1e9
-let energy_pj = energy * 1e12
-let ileak_na  = leak * 1e9
+let vos04_mv = vos[0] * 1000
+let vos0_mv  = vos[cm_points - 1] * 1000
+let dvos_mv  = abs(vos[0] - vos[cm_points - 1]) * 1000
 echo "vos_cm04_mv = $&vos04_mv"
 echo "vos_cm0_mv = $&vos0_mv"
 echo "dvos_mv = $&dvos_mv"
-echo "reset_equal = $&equal"
-echo "delay_ns = $&delay_ns"
-echo "energy_pj = $&energy_pj"
-echo "ileak_na = $&ileak_na"
 .endc
 
 .end

@@ -17,7 +17,7 @@ from search import JUMPS, UNITS, convert, ideal_steps
 ROOT = Path(__file__).resolve().parents[1]
 BOLTZMANN = 1.380649e-23
 PERIOD = 31.25e-9
-OFFSET_COMMON_MODES = (0.4, 0.3, 0.2, 0.1, 0.0)
+OFFSET_COMMON_MODES = (0.4, 0.3, 0.2, 0.1, 0.0)   # evenly spaced, highest first
 RESULT = re.compile(r"^result\s+(\w+)\s+(\S+)\s*$")
 
 
@@ -148,8 +148,33 @@ def expect(results, name, keys):
 
 
 # -----------------------------------------------------------------------------
+# Plain decks of benches/ filled through .param values
+# -----------------------------------------------------------------------------
+def bench_deck(run, path, title, values, header=None, definitions=""):
+    """A deck of benches/ with the run's includes ahead of it and the given
+    .param values after its own, which they override."""
+    settings = "\n".join(f".param {name}={value}" for name, value in values.items())
+    return run.preamble(title, header) + f"""
+{definitions}
+
+{deck_body(path)}
+
+{settings}
+
+{control_section(path)}
+.end
+"""
+
+
+# -----------------------------------------------------------------------------
 # DAC steps on sar_core in hold
 # -----------------------------------------------------------------------------
+# benches/core_hold.sp tracks its input until TRACK falls in cycle 5, then
+# clocks the comparator from cycle 6 on and raises each DAC line at the time
+# it is given. For the rising clock edge of cycle 6 + n it prints both top
+# plates 0.3 ns before the edge (vpn, vnn) and the comparator's kick after it
+# (kickn).
+#
 # The comparator's first evaluation after hold moves both top plates by about
 # a millivolt, and the ones after it by microvolts, so the held values are
 # taken after that evaluation and the first weight is switched a cycle later.
@@ -161,29 +186,8 @@ def expect(results, name, keys):
 # give every weight of both sides. The first evaluation, on equal top plates
 # with every weight at VREF, also gives the comparator's kick with both
 # sides alike (see the kick deck below).
-# Supplies and power-down release of the model's sar_core decks
-CORE_SUPPLIES = """* The top plates float in hold from a zero start (design note 1.7).
-.options rshunt=1e12
-.param ramp=10n
-Vss    VSS          0   0
-Vvdda  vdda_source  VSS pwl(0 0 {ramp} {vdd})
-Rvdda  vdda_source  VDDA 0.5
-Vvref  vref_source  VSS pwl(0 0 {ramp} {vref})
-Rvref  vref_source  VREF 10
-
-Vpd    pd_source    VSS pwl(0 0 {ramp} {vddd} 20n {vddd} 20.1n 0)
-Rpd    pd_source    pd_pin 50"""
-
-
-def plate_measures(name_p, name_n, times):
-    """Lines that print both top plates at each time as results NAME_Pn and NAME_Nn."""
-    lines = []
-    for n, when in enumerate(times):
-        lines.append(f"meas tran {name_p}{n} find v(xcore.topp) at={when:.6e}")
-        lines.append(f"meas tran {name_n}{n} find v(xcore.topn) at={when:.6e}")
-        lines.append(f'echo "result {name_p}{n} $&{name_p}{n}"')
-        lines.append(f'echo "result {name_n}{n} $&{name_n}{n}"')
-    return lines
+CORE_HOLD = ROOT / "benches/core_hold.sp"
+FIRST_EDGE = 6
 
 
 def search_path(first_side):
@@ -192,81 +196,40 @@ def search_path(first_side):
     return ["p" if high else "n" for high in decisions[:-1, 0]]
 
 
-def hold_deck(run, title, raised, vinp, vinn, stop, measures, max_step="1n"):
-    """sar_core tracking vinp and vinn until TRACK falls in cycle 5, then held
-    with the comparator clocked from cycle 6 on; each control line in raised
-    ({"dp3": time, ...}, in that order) rises at its time, the others stay low."""
-    sources = []
-    for name, edge in raised.items():
-        sources.append(f"V{name} {name}_source VSS pwl(0 0 {edge * 1e9:.4f}n 0 {edge * 1e9 + 0.1:.4f}n {{vddd}})")
-        sources.append(f"R{name} {name}_source {name}_pin 50")
-    dp = " ".join(f"dp{k + 1}_pin" if f"dp{k + 1}" in raised else "low_pin" for k in range(len(JUMPS)))
-    dn = " ".join(f"dn{k + 1}_pin" if f"dn{k + 1}" in raised else "low_pin" for k in range(len(JUMPS)))
-    return run.preamble(title) + f"""
-{sar_core_definition()}
-
-{CORE_SUPPLIES}
-Vtrack track_source VSS pwl(0 0 62.5n 0 62.6n {{vddd}} 171.875n {{vddd}} 171.975n 0)
-Rtrack track_source track_pin 50
-Vclk   clk_source   VSS pulse(0 {{vddd}} 187.5n 0.1n 0.1n 15.525n 31.25n)
-Rclk   clk_source   clk_pin 50
-Vlow   low_source   VSS 0
-Rlow   low_source   low_pin 50
-{chr(10).join(sources)}
-
-Vinp   inp_source   VSS {vinp}
-Vinn   inn_source   VSS {vinn}
-Rinp   inp_source   VINP 50
-Rinn   inn_source   VINN 50
-
-Xcore VDDA VREF VSS VINP VINN track_pin pd_pin clk_pin
-+ {dp}
-+ {dn}
-+ outp outn sar_core
-
-.csparam clk_half={{vdd/2}}
-.control
-set num_threads=1
-save v(xcore.topp) v(xcore.topn) v(xcore.clk_a)
-tran 0.1n {stop * 1e9:.4f}n 0 {max_step} uic
-{chr(10).join(measures)}
-.endc
-.end
-"""
+def hold_deck(run, title, raised, vinp, vinn, cycles):
+    """benches/core_hold.sp with each DAC line of raised ({"dp3": time, ...})
+    rising at its time, run to the rising clock edge of cycle `cycles`."""
+    values = {"vinp": f"{vinp:.6g}", "vinn": f"{vinn:.6g}", "cycles": cycles}
+    values.update({f"t{name}": f"{edge * 1e9:.4f}n" for name, edge in raised.items()})
+    return bench_deck(run, CORE_HOLD, title, values, definitions=sar_core_definition())
 
 
-def core_deck(run, first_side, max_step="1n"):
+def core_deck(run, first_side):
     weights = len(JUMPS)
     path = search_path(first_side)
-    raised = {f"d{path[k]}{k + 1}": (7.5 + k) * PERIOD for k in range(weights)}
-    stop = (7 + weights) * PERIOD + 1e-9
-    measures = [
-        f"meas tran vp_reset find v(xcore.topp) at={6 * PERIOD - 0.3e-9:.6e}",
-        f"meas tran vn_reset find v(xcore.topn) at={6 * PERIOD - 0.3e-9:.6e}",
-        'echo "result vp_reset $&vp_reset"',
-        'echo "result vn_reset $&vn_reset"',
-    ]
-    measures += plate_measures("vp", "vn", [(7 + n) * PERIOD - 0.3e-9 for n in range(weights + 1)])
-    measures += kick_measures("kb", [6 * PERIOD])
-    return hold_deck(run, f"model: DAC steps of sar_core in hold, pattern {first_side}", raised, 0.4, 0.4, stop, measures, max_step)
+    raised = {f"d{path[k]}{k + 1}": (FIRST_EDGE + 1.5 + k) * PERIOD for k in range(weights)}
+    return hold_deck(run, f"model: DAC steps of sar_core in hold, pattern {first_side}", raised, 0.4, 0.4,
+                     FIRST_EDGE + 1 + weights)
 
 
 def steps_from_patterns(results_p, results_n):
-    """Per-side steps, their pull on the other plate (volts) and held top plates."""
+    """Per-side steps, their pull on the other plate (volts) and held top plates.
+    The plates before the edge of cycle 7 are the held ones, and weight k is
+    read before the edge of cycle 8 + k."""
     weights = len(JUMPS)
     steps = {"p": np.zeros(weights), "n": np.zeros(weights)}
     cross = {"p": np.zeros(weights), "n": np.zeros(weights)}
     for first_side, results in (("p", results_p), ("n", results_n)):
         path = search_path(first_side)
-        vp = expect(results, f"core_{first_side}", [f"vp{n}" for n in range(weights + 1)])
-        vn = expect(results, f"core_{first_side}", [f"vn{n}" for n in range(weights + 1)])
+        vp = expect(results, f"core_{first_side}", [f"vp{n + 1}" for n in range(weights + 1)])
+        vn = expect(results, f"core_{first_side}", [f"vn{n + 1}" for n in range(weights + 1)])
         for k in range(weights):
             side = path[k]
             own, other = (vp, vn) if side == "p" else (vn, vp)
             steps[side][k] = own[k] - own[k + 1]
             cross[side][k] = other[k] - other[k + 1]
-    held_p = (results_p["vp0"] + results_n["vp0"]) / 2
-    held_n = (results_p["vn0"] + results_n["vn0"]) / 2
+    held_p = (results_p["vp1"] + results_n["vp1"]) / 2
+    held_n = (results_p["vn1"] + results_n["vn1"]) / 2
     return steps["p"], steps["n"], cross["p"], cross["n"], held_p, held_n
 
 
@@ -280,71 +243,52 @@ def steps_from_patterns(results_p, results_n):
 # difference reaches the comparator with the held one (design note 4.9). It
 # peaks about 0.2 ns into the evaluation and the drivers take most of it
 # back by 0.5 ns, where the latch starts to regenerate on a few millivolts,
-# so the model takes its mean over those first 0.5 ns of each evaluation:
-# TOPP's rise less TOPN's, from 0.3 ns before the clock edge.
-KICK_WINDOW = 0.5e-9
-
+# so core_hold.sp takes its mean over those first 0.5 ns of each evaluation.
+#
 # The kick deck samples the DC set's top level, +0.75 V, and takes the
 # search as far as it goes on the P side: weights 1 to 7, 506 units, fall
 # one a cycle and bring the plates back within a few millivolts, at about
-# 25 mV of common mode. The three evaluations after that give the kick at
-# that imbalance.
+# 25 mV of common mode. The evaluation after that gives the kick at that
+# imbalance; the next ones gave the same to within 1 uV, so the deck stops
+# there.
 KICK_LEVEL = 0.75
 KICK_WEIGHTS = 7
 KICK_UNITS = sum(JUMPS[:KICK_WEIGHTS])
-KICK_EVALUATIONS = 3
-
-
-def kick_measures(name, edges):
-    """Lines that print the mean differential kick in the window after each
-    rising clock edge (times of the source's edge) as results NAMEn, in volts."""
-    lines = []
-    for n, edge in enumerate(edges):
-        lines += [
-            f"meas tran {name}_bp{n} find v(xcore.topp) at={edge - 0.3e-9:.6e}",
-            f"meas tran {name}_bn{n} find v(xcore.topn) at={edge - 0.3e-9:.6e}",
-            f"meas tran {name}_t{n} when v(xcore.clk_a)=$&clk_half rise=1 from={edge - 0.2e-9:.6e}",
-            f"let {name}_e{n} = {name}_t{n} + {KICK_WINDOW:.3e}",
-            f"meas tran {name}_ap{n} avg v(xcore.topp) from=$&{name}_t{n} to=$&{name}_e{n}",
-            f"meas tran {name}_an{n} avg v(xcore.topn) from=$&{name}_t{n} to=$&{name}_e{n}",
-            f"let {name}{n} = ({name}_ap{n} - {name}_bp{n}) - ({name}_an{n} - {name}_bn{n})",
-            f'echo "result {name}{n} $&{name}{n}"',
-        ]
-    return lines
 
 
 def kick_deck(run):
-    raised = {f"dp{k + 1}": (6.5 + k) * PERIOD for k in range(KICK_WEIGHTS)}
-    edges = [(6 + KICK_WEIGHTS + n) * PERIOD for n in range(KICK_EVALUATIONS)]
-    stop = edges[-1] + 0.5 * PERIOD
+    raised = {f"dp{k + 1}": (FIRST_EDGE + 0.5 + k) * PERIOD for k in range(KICK_WEIGHTS)}
     return hold_deck(run, "model: the comparator's kick with the P side pulled down", raised,
-                     0.4 + KICK_LEVEL / 2, 0.4 - KICK_LEVEL / 2, stop, kick_measures("ki", edges))
+                     0.4 + KICK_LEVEL / 2, 0.4 - KICK_LEVEL / 2, FIRST_EDGE + KICK_WEIGHTS)
 
 
 def kick_from(results_p, results_n, results_kick):
     """Differential kick (V) with both sides alike, and its change for each
     unit that the P side has pulled to VSS beyond the N side."""
-    at_balance = (expect(results_p, "core_p", ["kb0"])[0] + expect(results_n, "core_n", ["kb0"])[0]) / 2
-    pulled = expect(results_kick, "kick", [f"ki{n}" for n in range(KICK_EVALUATIONS)]).mean()
+    at_balance = (expect(results_p, "core_p", ["kick0"])[0] + expect(results_n, "core_n", ["kick0"])[0]) / 2
+    pulled = expect(results_kick, "kick", [f"kick{KICK_WEIGHTS}"])[0]
     return at_balance, (pulled - at_balance) / KICK_UNITS
 
 
 # -----------------------------------------------------------------------------
 # Sampler on a full-scale sine (R2-2)
 # -----------------------------------------------------------------------------
-# sar_core tracks a 0.98 MHz full-scale differential sine in frames of 500 ns,
-# TRACK high for 109.375 ns as in sar_ctrl, with the comparator held in reset
-# and every weight at VREF, so the top plates see the converter's whole load.
-# Each held top plate is read 15 ns after TRACK falls, where the first
-# decision starts, and its error against the source at the falling edge is
-# fitted per side against level and slope. Frame 0 starts from rest and is
-# left out; frames 1 to 24 give samples whose levels and slopes are spread
-# well enough for the seven terms of SAMPLER_TERMS (condition number 31 of
-# the scaled fit, against 17 for 32 frames, which take a third longer).
+# benches/sampler.sp tracks a 0.98 MHz full-scale differential sine in frames
+# of 500 ns, TRACK high for 109.375 ns as in sar_ctrl, with the comparator
+# held in reset and every weight at VREF, so the top plates see the
+# converter's whole load. Each held top plate is read 15 ns after TRACK
+# falls, where the first decision starts, and its error against the source
+# at the falling edge is fitted per side against level and slope. Frame 0
+# starts from rest and is left out; frames 1 to 24 give samples whose levels
+# and slopes are spread well enough for the seven terms of SAMPLER_TERMS
+# (condition number 31 of the scaled fit, against 17 for 32 frames, which
+# take a third longer).
+SAMPLER = ROOT / "benches/sampler.sp"
 SAMPLER_FRAMES = 24
 SAMPLER_FRAME = 500e-9
 SAMPLER_TRACK = 109.375e-9
-SAMPLER_FIRST_FALL = 100e-9 + SAMPLER_TRACK
+SAMPLER_FIRST_RISE = 100e-9
+SAMPLER_FIRST_FALL = SAMPLER_FIRST_RISE + SAMPLER_TRACK
 SAMPLER_READ = 15e-9
 SAMPLER_FREQUENCY = 2007 / 4096 * 2e6
 SAMPLER_AMPLITUDE = 0.4
@@ -374,42 +318,16 @@ SAMPLER_TERMS = ("1", "x", "x^2", "x^3", "s", "s x", "s x^2")
 
 
 def sampler_deck(run):
-    falls = sampler_times()
-    stop = falls[-1] + SAMPLER_READ + 1e-9
-    # sine phase in degrees at t = 0, so that it crosses 0.4 V rising at the fall of frame 1
-    phase = (-360.0 * SAMPLER_FREQUENCY * falls[1]) % 360.0
-    measures = plate_measures("hp", "hn", falls + SAMPLER_READ)
-    period = SAMPLER_FRAME * 1e9
-    high = SAMPLER_TRACK * 1e9 - 0.1
-    low_pins = " ".join(["low_pin"] * len(JUMPS))
-    return run.preamble("model: sampler of sar_core on a 0.98 MHz full-scale sine") + f"""
-{sar_core_definition()}
-
-{CORE_SUPPLIES}
-Vtrack track_source VSS pulse(0 {{vddd}} 100n 0.1n 0.1n {high:.4f}n {period:.4f}n)
-Rtrack track_source track_pin 50
-Vlow   low_source   VSS 0
-Rlow   low_source   low_pin 50
-
-Vinp   inp_source   VSS sin(0.4 {SAMPLER_AMPLITUDE} {SAMPLER_FREQUENCY:.6e} 0 0 {phase:.6f})
-Vinn   inn_source   VSS sin(0.4 {-SAMPLER_AMPLITUDE} {SAMPLER_FREQUENCY:.6e} 0 0 {phase:.6f})
-Rinp   inp_source   VINP 50
-Rinn   inn_source   VINN 50
-
-* the comparator stays in reset and every weight at VREF
-Xcore VDDA VREF VSS VINP VINN track_pin pd_pin low_pin
-+ {low_pins}
-+ {low_pins}
-+ outp outn sar_core
-
-.control
-set num_threads=1
-save v(xcore.topp) v(xcore.topn)
-tran 0.1n {stop * 1e9:.4f}n 0 5n uic
-{chr(10).join(measures)}
-.endc
-.end
-"""
+    values = {
+        "frames": SAMPLER_FRAMES,
+        "frame": f"{SAMPLER_FRAME * 1e9:.4f}n",
+        "track": f"{SAMPLER_TRACK * 1e9:.4f}n",
+        "first_rise": f"{SAMPLER_FIRST_RISE * 1e9:.4f}n",
+        "read": f"{SAMPLER_READ * 1e9:.4f}n",
+        "frequency": f"{SAMPLER_FREQUENCY:.10g}",
+        "amplitude": SAMPLER_AMPLITUDE,
+    }
+    return bench_deck(run, SAMPLER, "model: sampler of the switch pair on a 0.98 MHz full-scale sine", values)
 
 
 def sampler_from(results):
@@ -451,54 +369,10 @@ echo "result unit_f $&unit"
 # -----------------------------------------------------------------------------
 # Comparator offset against common mode
 # -----------------------------------------------------------------------------
-# The circuit of benches/cmp_offset.sp, with its search run at more common
-# modes and without the clocked run.
+# benches/cmp_offset.sp at five common modes, from 0.4 V down to 0 V.
 def offset_deck(run, common_modes=OFFSET_COMMON_MODES):
-    values = "\n".join(f"let cmlist[{index}] = {cm}" for index, cm in enumerate(common_modes))
-    count = len(common_modes)
-    return run.preamble("model: comparator offset against common mode") + f"""
-{deck_body(ROOT / "benches/cmp_offset.sp")}
-
-.control
-set num_threads=1
-save v(outp) v(outn)
-let cmlist = vector({count})
-{values}
-let icm = 0
-repeat {count}
-  let cm = cmlist[icm]
-  alter vcmp dc = $&cm
-  alter vcmn dc = $&cm
-  alter @vsqp[pulse] = [ 0 0 0 10p 10p 31.2n 62.5n ]
-  alter @vsqn[pulse] = [ 0 0 0 10p 10p 31.2n 62.5n ]
-  let d = 0
-  let step = 25.6m
-  repeat 12
-    let dhalf = d / 2
-    let dneg  = -d / 2
-    alter vdp dc = $&dhalf
-    alter vdn dc = $&dneg
-    tran 20p 17n 0 50p
-    meas tran vop find v(outp) at=17n
-    meas tran von find v(outn) at=17n
-    set run = $curplot
-    setplot const
-    let high = {{$run}}.vop - {{$run}}.von
-    if high > 0
-      let d = d - step
-    else
-      let d = d + step
-    end
-    let step = step / 2
-    destroy $run
-    setplot const
-  end
-  echo "result vos$&icm $&d"
-  let icm = icm + 1
-end
-.endc
-.end
-"""
+    values = {"cm_high": common_modes[0], "cm_low": common_modes[-1], "cm_points": len(common_modes)}
+    return bench_deck(run, ROOT / "benches/cmp_offset.sp", "model: comparator offset against common mode", values)
 
 
 # -----------------------------------------------------------------------------

@@ -133,11 +133,13 @@ def test_kick_at_balance_acts_as_an_offset():
 
 
 def test_kick_comes_from_the_step_and_kick_runs():
-    at_balance, per_unit = blocks.kick_from({"kb0": 0.2e-3}, {"kb0": 0.4e-3}, {"ki0": -4.3e-3, "ki1": -4.2e-3, "ki2": -4.4e-3})
+    # the kick run's evaluation after weight 7 is that of cycle 13, kick7
+    at_balance, per_unit = blocks.kick_from({"kick0": 0.2e-3}, {"kick0": 0.4e-3},
+                                            {"kick6": 9.9, "kick7": -4.3e-3, "kick8": 9.9})
     assert at_balance == pytest.approx(0.3e-3)
     assert per_unit * sum(search.JUMPS[:blocks.KICK_WEIGHTS]) == pytest.approx(-4.6e-3)
     with pytest.raises(blocks.BlockError, match="kick"):
-        blocks.kick_from({"kb0": 0.0}, {"kb0": 0.0}, {"ki0": 0.0})
+        blocks.kick_from({"kick0": 0.0}, {"kick0": 0.0}, {"kick0": 0.0})
 
 
 # ----------------------------------------------------------------------------
@@ -154,8 +156,9 @@ def pattern_results(steps_p, steps_n, pull=0.0):
             else:
                 vn.append(vn[-1] - steps_n[k])
                 vp.append(vp[-1])
-        results[first_side] = {**{f"vp{n}": value for n, value in enumerate(vp)},
-                               **{f"vn{n}": value for n, value in enumerate(vn)}}
+        # the held plates are read before the edge of cycle 7, result vp1
+        results[first_side] = {**{f"vp{n + 1}": value for n, value in enumerate(vp)},
+                               **{f"vn{n + 1}": value for n, value in enumerate(vn)}}
     return results
 
 
