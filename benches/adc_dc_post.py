@@ -11,6 +11,7 @@ from pathlib import Path
 LSB_V = 0.8 / 512
 MID_CODE = 511.5
 BITS = 10
+CODES = 2**BITS
 HERE = Path(__file__).resolve().parent
 LEVELS_FILE = HERE / "adc_dc_levels.txt"
 RECORD_NAME = "adc_dc_record.txt"
@@ -90,7 +91,11 @@ def frame_codes(columns):
 
 
 def end_line(levels, codes):
-    """Offset, gain error and largest deviation from the line through the end codes."""
+    """Offset, gain error, input range and largest deviation from the line through the end codes.
+
+    The input range is the differential span (peak to peak) that the line
+    maps onto all 1024 codes.
+    """
     if len(levels) != len(codes):
         raise RecordError(f"{len(codes)} codes for {len(levels)} levels")
     first = min(range(len(levels)), key=lambda index: levels[index])
@@ -106,6 +111,7 @@ def end_line(levels, codes):
         "worst_level_v": levels[worst],
         "offset_lsb": intercept - MID_CODE,
         "gain_error_pct": (slope * LSB_V - 1) * 100,
+        "input_range_vpp": CODES / slope,
     }
 
 

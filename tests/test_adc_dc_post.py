@@ -59,6 +59,24 @@ def test_worst_deviation_in_both_orders(first, second):
     assert result["worst_level_v"] == LEVELS[worst]
 
 
+def test_input_range_of_an_attenuated_dac():
+    # 5 % gain error: codes 0 to 1023 span 1.6 V / 1.05
+    codes = [ideal(level, gain_pct=5.0) for level in LEVELS]
+    result = post.end_line(LEVELS, codes)
+    assert result["input_range_vpp"] == pytest.approx(1.6 / 1.05, rel=2e-3)
+
+
+def test_input_range_of_an_ideal_dac():
+    result = post.end_line(LEVELS, [ideal(level) for level in LEVELS])
+    assert result["input_range_vpp"] == pytest.approx(1.6, rel=2e-3)
+
+
+def test_input_range_from_run_codes():
+    # end codes 7 and 1016 for -0.75 and +0.75 V: 1024 codes over 1009 per 1.5 V
+    result = post.end_line([-0.75, 0.0, 0.75], [7, 512, 1016])
+    assert result["input_range_vpp"] == pytest.approx(1.52230, abs=1e-4)
+
+
 def test_falling_end_codes_fail():
     with pytest.raises(post.RecordError):
         post.end_line(LEVELS, [ideal(-level) for level in LEVELS])
@@ -113,6 +131,15 @@ def test_garbled_levels_fail(tmp_path):
         post.read_levels(levels)
 
 
+def test_script_exits_nonzero_on_garbled_record(tmp_path):
+    levels = post.read_levels()
+    write_record(tmp_path / post.RECORD_NAME, [512] * len(levels), garble=30)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "adc_dc_post.py")], capture_output=True, text=True,
+                          env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode != 0
+    assert "input_range_vpp" not in done.stdout
+
+
 def test_script_exits_nonzero_without_record(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "adc_dc_post.py")], capture_output=True, text=True,
                           env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
@@ -129,5 +156,6 @@ def test_script_prints_figures(tmp_path):
     assert done.returncode == 0, done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
     assert float(printed["offset_lsb"]) == pytest.approx(2.0, abs=0.6)
+    assert float(printed["input_range_vpp"]) == pytest.approx(1.6, rel=2e-3)
     # rounding of the end codes tilts the line by up to one code
     assert float(printed["max_dev_lsb"]) <= 1.0
