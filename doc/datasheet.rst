@@ -26,7 +26,7 @@ VDDA          supply  1.14 to 1.26 V               switches, comparator and inte
 VDDD          supply  1.14 to 1.26 V               conversion logic
 VREF          supply  0.8 V                        upper rail of the DAC drivers
 VSS           supply  0 V                          common ground
-VINP, VINN    in      0 to 0.8 V, 0.4 V common     1.6 Vpp differential full scale
+VINP, VINN    in      0 to 0.8 V, 0.4 V common     1.6 Vpp differential specified, section 4
 CLK           in      VDDD                         32 MHz conversion clock
 PD            in      VDDD, asynchronous           power-down when high, resets the logic at once
 DOUT[9:0]     out     VDDD                         offset-binary code, 0 to 1023
@@ -65,8 +65,60 @@ taken on the held input. Each following decision lowers the higher top
 plate by the next jump, so the common mode of the top plates falls from
 0.4 V to about 0 V over the frame. The code is the sum of 418, 294, 152,
 80, 40, 16, 12, 6, 2, 2 and 1 over the high decisions. The top-plate
-parasitic scales every step by alpha, about 0.951 at tt on the extracted
-array, which appears as an untrimmed gain error.
+parasitic scales every step by alpha = Cs / (Cs + Cp), where Cs is the
+switched capacitance of a side and Cp the load on its top plate that never
+switches, and appears as an untrimmed gain error.
+
+The table below gives the top-plate capacitance of one side at tt by
+source. The array figures come from the extraction of the drawn cdac
+(capacitance only, `signoff extract signoff/cdac.toml cdac`), the ring's
+share as the difference to an extraction of the array drawn without it.
+The switch and the comparator come from .ac runs of their schematics on
+the kit's device models (bench top_load): the switch in hold with its input
+and top plate at 0.4 V, gate and well at VSS, and the comparator in reset
+with CLK low, both inputs at 0.4 V, the latch nodes at 0 V and the floating
+tail at 0.52 V. The route to the comparator is the wire load that sar_core
+estimates until it is drawn.
+
+=============================================  ===========  ==================================
+Source                                         Capacitance  From
+=============================================  ===========  ==================================
+512 units of 1.15 um, switched                 1110 fF      kit model, 2.168 fF a unit
+unit wiring to the bottom plates, switched     125.1 fF     extraction
+top-plate sheet to substrate, wiring to VREF   8.6 fF       extraction without the ring
+dummy ring at 4.0 um pitch, to VSS             6.8 fF       extraction, 15.1 fF with the sheet
+sampling switch in hold, junction and overlap  4.5 fF       top_load (4.8 fF at 0 V)
+comparator input in reset                      34.0 fF      top_load (32.9 fF at 0 V)
+route to the comparator, 150 um of Metal3      20 fF        estimate in sar_core
+load that never switches, Cp                   73.9 fF      last five rows
+=============================================  ===========  ==================================
+
+With Cs of 1235 fF this gives alpha of 0.944, and the model's DAC steps on
+sar_core give 0.9447. At ss_cold and ff_hot the switch takes 4.5 fF and the
+comparator 33.7 and 33.9 fF. The comparator's pair is the largest part,
+and its size is set by the noise row (design note 4.8).
+
+The search balances the input only within 2 alpha VREF, so codes 0 to 1023
+span less than the specified 1.6 Vpp, and the span cannot reach it with
+512 units and the 0.8 V reference (design note 1.10). The table below gives
+the span that the line through the DC set's end codes maps onto the 1024
+codes at each corner, centred on 0 V within the offset. An input beyond it,
+up to the ends of the specified range, gives code 0 or 1023: -0.8 V and
++0.8 V convert to 0 and 1023 at every corner (bench adc_range).
+
+=========  =================  =============  ==========================
+Corner     Codes at +-0.75 V  Span           Input for codes 0 to 1023
+=========  =================  =============  ==========================
+tt         7 and 1016         1.522 Vpp      -0.761 to +0.761 V
+ss_cold    9 and 1014         1.528 Vpp      -0.764 to +0.764 V
+ff_hot     3 and 1020         1.510 Vpp      -0.755 to +0.755 V
+=========  =================  =============  ==========================
+
+The span comes from adc_dc and the end codes at +-0.8 V from adc_range,
+each run at the three corners with `signoff sim signoff/descentsar.toml
+BENCH --corner C --samples 0` on commit 7898366. Three attempts to widen it
+by raising alpha are recorded in doc/attempts/input_range_vpp_1.rst to
+_3.rst (design note 1.10).
 
 The macro has no feedback amplifier and no self-biased block. The
 comparator and the drivers are clocked or static CMOS, and the switch is
@@ -97,6 +149,8 @@ DNL, static                       -0.21 LSB       ff_hot (-0.20 tt)            m
 INL, static                       -0.37 LSB       ff_hot (-0.31 tt)            model, noise off
 Offset, untrimmed                 0 LSB           every corner (0 to 1 seeds)  transistors, extracted
 Gain error, untrimmed             5.10 %          tt (4.69 to 5.94 %)          transistors, extracted
+Input span onto codes 0 to 1023   1.522 Vpp       tt (1.510 ff_hot)            transistors, extracted
+Codes at -0.8 V and +0.8 V        0 and 1023      every corner, section 4      transistors, extracted
 Analog power, VDDA and VREF       18.6 uW         tt (24.4 uW ff_hot)          transistors, extracted
 Logic power                       197 uW          fast corner, default          OpenROAD flow
                                                   activity
@@ -122,7 +176,9 @@ plate less when more of its bottom plates are pulled to VSS, so near full
 scale it adds 3.4 mV at tt to the comparator's input (2.7 mV at ff_hot,
 3.8 mV at ss_cold; design notes 4.9 and 6.4).
 switch_overstress is out of reach after three recorded attempts (design
-note 3.8).
+note 3.8). The input span and the codes at -0.8 V and +0.8 V come from the
+runs named in section 4, and the span is out of reach of the specified
+1.6 Vpp after three recorded attempts (design note 1.10).
 
 6. Layout
 =========
