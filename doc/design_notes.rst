@@ -299,6 +299,69 @@ Newton's iterations was not found. The clean-clone CI run of dfb77ee ran
 all eleven DC-set runs through, and one adc_dc run at ss_cold takes 261 s
 alone with the new bridge.
 
+1.10 The input range is short of 1.6 Vpp
+----------------------------------------
+
+The port table gives 1.6 Vpp of differential full scale, but the line
+through the DC set's end codes maps only 1.522 Vpp onto the 1024 codes at
+tt, 1.528 Vpp at ss_cold and 1.510 Vpp at ff_hot (row input_range_vpp,
+`signoff sim signoff/descentsar.toml adc_dc --corner C --samples 0` on
+7898366). Inputs beyond that span give code 0 or 1023 (row
+over_range_codes). The cause is the sampling on the top plates, and the row
+is out of reach with 512 units and the 0.8 V reference.
+
+Each side holds its input on the top plate, which carries the 512 units
+with their wiring to the bottom plates (Cs, 1235 fF at tt) and a load Cp
+that never switches. Switching n units of one side from VREF to VSS lowers
+that plate by n alpha VREF / 512, where alpha = Cs / (Cs + Cp). The search
+can lower either plate by up to 511 units, one code a unit of difference,
+so the 1024 codes span::
+
+    Vspan = 1024 x alpha x VREF / 512 = 2 alpha VREF = alpha x 1.6 Vpp
+
+The sampler holds slightly less than its input (held gain g of 0.996 at tt,
+the linear term of the model's sampler fit, note 6.3), which widens the
+span to alpha 1.6 Vpp / g. It reaches 1.6 Vpp only for alpha of at least g,
+that is for Cp of at most (1/g - 1) Cs, about 4.6 fF. The sampling switch
+alone puts 4.5 fF on the plate, and the top-plate sheet couples 8.3 fF to
+the substrate in an extraction of the array drawn without its ring, so no
+sizing of the present blocks reaches the row. What would reach it changes a
+figure of the specification (a higher reference, or more units than 512) or
+samples on the bottom plates, which monotonic switching does not allow.
+
+The load Cp at tt is 73.9 fF (datasheet, section 4), which gives alpha of
+0.944 against 0.9447 from the model's DAC steps, and a span of 1.517 Vpp
+with g. The end codes give 0.4% more, about the two codes at each end that
+the comparator's kick moves near full scale (3.4 mV at tt, note 4.9).
+Three attempts to raise alpha are recorded on the row
+(doc/attempts/input_range_vpp_1.rst to _3.rst), each with adc_dc at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Span at tt
+     - Cost
+   * - 1
+     - dummy ring at 6.0 um pitch in place of 4.0 um
+     - 1.528 Vpp
+     - one cdac side 10 % larger (7599 um2)
+   * - 2
+     - comparator pair 0.5 um long in place of 0.8 um
+     - 1.528 Vpp
+     - cmp_noise 0.631 mV at ff_hot, over its 0.6 mV limit
+   * - 3
+     - ring at 8.0 um, 0.5 um pair and a 6 um sampling device together
+     - 1.538 Vpp
+     - cmp_noise as attempt 2, 21 % more area, switch_overstress 1.149 VDDA at ss_cold
+
+None of them reached 1.6 Vpp and each cost another row, so the design
+keeps the ring at 4.0 um, the 0.8 um pair and the 10 um switch. The ring
+holds only 6.8 fF of the plate's 15.1 fF to VSS, because an array drawn
+without it still couples 8.3 fF from the sheet's edge to the substrate,
+and every 1 um of ring pitch adds about 340 um2 to a side.
+
 2. Conversion logic
 ===================
 

@@ -15,7 +15,8 @@ comes from the review of the comparator as built, which leaves out the
 cross-coupled PMOS stage of the StrongARM (design note 4.1); that review
 worked its cases in ngspice on the comparator alone. R4-1 to R4-6 come from
 the review of the first transistor-level converter, whose cases were run in
-ngspice and in clones of the project.
+ngspice and in clones of the project. R5-1 comes from a reading of the DC
+set's end codes against the port table.
 
 .. list-table::
    :header-rows: 1
@@ -205,3 +206,17 @@ ngspice and in clones of the project.
        benches under a lowercase name.
      - tests/test_cosim.py runs the deck from a folder and a project path
        that both hold capitals.
+   * - R5-1
+     - The input is sampled on the top plates, so every DAC step is scaled
+       by alpha (0.951 at tt on the extracted array), and codes 0 to 1023
+       span only 1.51 to 1.53 Vpp against the 1.6 Vpp of the port table.
+       No bench reached the ends of the range and no row held the span.
+     - medium
+     - The span is 2 alpha VREF with 512 units, and 1.6 Vpp needs at most
+       about 4.6 fF of load on a top plate that never switches, against
+       74 fF (design note 1.10). Three attempts to raise alpha each cost
+       another row, so the span is out of reach and the datasheet states
+       it at each corner with the top-plate load by source.
+     - Row input_range_vpp from adc_dc's end codes at every corner, with
+       its three attempts in out_of_reach. Bench adc_range converts -0.8 V
+       and +0.8 V (row over_range_codes, 0 at every corner).
