@@ -14,8 +14,10 @@ Rref    vrefsrc vref 1
 Cref    vref    vss  100p
 
 * ----------------------------------------------------------------- control ----
-* PD is released at 100 ns and the first frame tracks one clock cycle later
-Vpd    pdsrc  vss  pwl(0 {vdd} 100n {vdd} 100.1n 0)
+* PD is released at 100 ns and the first frame tracks one clock cycle later.
+* PD rises again halfway through the tracking of frame 10 (5131 to 5240 ns),
+* with VINP at 0.8 V and VINN at 0 V, for the stress of power-down entry.
+Vpd    pdsrc  vss  pwl(0 {vdd} 100n {vdd} 100.1n 0 5185n 0 5185.1n {vdd})
 Rpd    pdsrc  pda  100
 Xpd    pd     pda  vcell vss sg13g2_buf_2
 
@@ -26,7 +28,8 @@ Cwiretrack track vss 20f
 Cwirepd    pd    vss 20f
 
 * ------------------------------------------------------------------- input ----
-* frame 0 sets up a full-scale step, frames 1 to 9 run from -0.8 V to +0.8 V
+* frame 0 sets up a full-scale step, frames 1 to 9 run from -0.8 V to +0.8 V,
+* and frame 10 holds +0.8 V
 Vinp insrcp vss pwl(0 0.8 440n 0.8 445n 0.0 940n 0.0 945n 0.1 1440n 0.1 1445n 0.2
 + 1940n 0.2 1945n 0.3 2440n 0.3 2445n 0.4 2940n 0.4 2945n 0.5 3440n 0.5 3445n 0.6
 + 3940n 0.6 3945n 0.7 4440n 0.7 4445n 0.8)
@@ -53,7 +56,7 @@ Cwiren topn vss 20f
 .control
 set num_threads=1
 save all
-tran 0.05n 4750n 0 0.5n
+tran 0.05n 5300n 0 0.5n
 
 * ----------------------------------------------------------- held values ----
 * held 5 ns after TRACK falls in frames 1 to 9
@@ -135,6 +138,8 @@ foreach side p n
     if pair > worst
       let worst = pair
       set worstpair = "$one $two"
+      set worstone = $one
+      set worsttwo = $two
     end
     if k <= analog
       if pair > worstanalog
@@ -144,7 +149,10 @@ foreach side p n
     end
   end
 end
-echo "worst pair: $worstpair"
+let across = abs(v($worstone) - v($worsttwo))
+let peak = across ge (worst - 1e-6)
+let worsttime = 1e9*vecmin(time + 1 - peak)
+echo "worst pair: $worstpair at $&worsttime ns"
 echo "worst pair off the logic: $worstanalogpair"
 let max_stress_ratio = worst / v(vdda)[0]
 let analog_stress_ratio = worstanalog / v(vdda)[0]

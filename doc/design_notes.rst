@@ -473,6 +473,46 @@ The first power-down fault removed the net charge1, and switch_track then
 stopped on its stress list, which is a crash and not a catch. The patch now
 keeps every net that the bench probes.
 
+3.10 Power-down entry during tracking overstresses the gate discharge
+---------------------------------------------------------------------
+
+switch_track now raises PD halfway through the tracking of frame 10, with
+VINP at 0.8 V and VINN at 0 V, as happens when PD is asserted during a track
+phase. PD turns the bottom-plate pull-up XMBP on through the single inverter
+of pdb, about 0.1 ns before hold rises. The bottom plate is then lifted
+while the boost capacitor still drives the gate, and the cascode node under
+XMD1 falls before the gate does. The gate of the 0.8 V side peaks at 1.98 V
+(tt) and 2.02 V (ff_hot), and the top plate at 2.05 V (ff_hot), where XMCP
+then sees 1.355 V (1.075 VDDA) from top to gate. The case raises the stress
+figure well beyond the overshoot of note 3.8, as the table below shows for
+`signoff sim signoff/descentsar.toml switch_track --corner C --samples 0`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst ratio before
+     - Worst ratio with the case
+     - Worst pair with the case, 0.3 to 0.5 ns after the PD edge
+   * - tt
+     - 1.073
+     - 1.239
+     - gate against cascode, 0.8 V side (XMD1, drain to source)
+   * - ss_cold
+     - 1.076
+     - 1.336
+     - gate against cascode, 0.8 V side (XMD1, drain to source)
+   * - ff_hot
+     - 1.083
+     - 1.160
+     - gate against VIN, 0 V side (XM1 and XMIN, gate to source)
+
+The fix belongs in bootstrap_switch and is not made yet: XMBP must wait
+until hold has discharged the gate. A trial on a copy of the tt run with
+pdb taken from a NAND of PD and hold brought the analog pairs back to
+1.076 VDDA, but kicked the charge NAND's inner node to 1.19 VDDA, so that
+change alone is not enough.
+
 4. Comparator
 =============
 
