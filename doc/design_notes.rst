@@ -370,6 +370,16 @@ is checked and clean. The locked row logic_power names no corners, so the
 flow bench runs once at each of the three corners of a sign-off run, three
 identical flows of about 3 minutes.
 
+2.8 The hold check of CMPCLK was lost
+-------------------------------------
+
+CMPCLK's output delay is referenced to the falling edge of clk, because the
+comparator's decision is registered there. Set without -add_delay, that
+delay removed the port's delays on the rising edge, and with them its hold
+bound of 0 ns, so the timer reported no hold path to CMPCLK. The hold bound
+is now added back with -add_delay, and the hold slack of CMPCLK is 0.222 ns
+at the fast corner (`make flow` on the commit that set the delay).
+
 
 3. Bootstrapped switch
 ======================
