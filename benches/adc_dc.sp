@@ -22,7 +22,7 @@ adc_dc: descentsar converts the DC set at 2 MS/s
 * The step is capped at 1 ns. With a 5 ns cap some inputs stopped the run on
 * 'timestep too small' just after a clock edge, and which ones moved with
 * every change of block, deck or option; the stress set of `make stress`
-* runs through with 1 ns at about the same run time (design note 1.10).
+* runs through with 1 ns at about the same run time (design note 1.11).
 .options reltol=2e-3
 
 * ------------------------------
