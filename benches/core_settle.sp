@@ -79,7 +79,10 @@ Xcore VDDA VREF VSS VINP VINN track_pin pd_pin clk_pin
 .control
 set num_threads=1
 save v(xcore.topp) v(xcore.topn)
-tran 0.02n 830n uic
+* Steps are capped at 0.1 ns, so each settling time is read to about that:
+* against the 0.02 ns cap that the print step used to set, no jump moved by
+* more than 0.1 ns at tt, in a third of the run time (design note 6.5).
+tran 0.02n 830n 0 0.1n uic
 
 * Each jump's error is taken against its value one cycle later, at the same
 * clock phase, and its settling time is the last instant in its half cycle at

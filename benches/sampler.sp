@@ -12,7 +12,7 @@ sampler: the switch pair into the DAC array on a full-scale sine
 .include sg13g2_stdcell.spice
 
 .param ramp=10n
-.param frames=24 frame=500n track=109.375n first_rise=100n read=15n
+.param frames=12 frame=595.25n track=109.375n first_rise=100n read=15n
 .param frequency=979.98046875k amplitude=0.4
 .param first_fall={first_rise + track}
 .csparam frames={frames} frame={frame} first_fall={first_fall} read={read}
@@ -74,8 +74,9 @@ Cw_pd    pd_a    VSS 25f
 * Held top plates
 * ------------------------------
 * Each plate is read where the first decision would start, read after TRACK
-* falls in frames 0 to frames. The 20 ns step limit only acts in hold, and
-* moved no held value by more than 5 uV against 5 ns.
+* falls in frames 0 to frames. A frame of 7/12 of the sine's period samples
+* it every 30 degrees. The 20 ns step limit only acts in hold, and moved no
+* held value by more than 5 uV against 5 ns.
 .control
 set num_threads=1
 save v(topp) v(topn)

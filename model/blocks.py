@@ -273,25 +273,25 @@ def kick_from(results_p, results_n, results_kick):
 # -----------------------------------------------------------------------------
 # Sampler on a full-scale sine (R2-2)
 # -----------------------------------------------------------------------------
-# benches/sampler.sp tracks a 0.98 MHz full-scale differential sine in frames
-# of 500 ns, TRACK high for 109.375 ns as in sar_ctrl, with the comparator
-# held in reset and every weight at VREF, so the top plates see the
-# converter's whole load. Each held top plate is read 15 ns after TRACK
-# falls, where the first decision starts, and its error against the source
-# at the falling edge is fitted per side against level and slope. Frame 0
-# starts from rest and is left out; frames 1 to 24 give samples whose levels
-# and slopes are spread well enough for the seven terms of SAMPLER_TERMS
-# (condition number 31 of the scaled fit, against 17 for 32 frames, which
-# take a third longer).
+# benches/sampler.sp tracks a 0.98 MHz full-scale differential sine with
+# TRACK high for 109.375 ns as in sar_ctrl, with the comparator held in reset
+# and every weight at VREF, so the top plates see the converter's whole load.
+# Each held top plate is read 15 ns after TRACK falls, where the first
+# decision starts, and its error against the source at the falling edge is
+# fitted per side against level and slope. A frame is 7/12 of the sine's
+# period (595 ns, against 500 ns in a conversion), so frames 1 to 12 sample
+# it every 30 degrees: the seven terms of SAMPLER_TERMS are fitted over the
+# whole ellipse of level and slope that the model uses. Frame 0 starts from
+# rest and is left out (design note 6.5).
 SAMPLER = ROOT / "benches/sampler.sp"
-SAMPLER_FRAMES = 24
-SAMPLER_FRAME = 500e-9
+SAMPLER_FREQUENCY = 2007 / 4096 * 2e6
+SAMPLER_AMPLITUDE = 0.4
+SAMPLER_FRAMES = 12
+SAMPLER_FRAME = 7 / 12 / SAMPLER_FREQUENCY
 SAMPLER_TRACK = 109.375e-9
 SAMPLER_FIRST_RISE = 100e-9
 SAMPLER_FIRST_FALL = SAMPLER_FIRST_RISE + SAMPLER_TRACK
 SAMPLER_READ = 15e-9
-SAMPLER_FREQUENCY = 2007 / 4096 * 2e6
-SAMPLER_AMPLITUDE = 0.4
 
 
 def sampler_times():
@@ -320,7 +320,7 @@ SAMPLER_TERMS = ("1", "x", "x^2", "x^3", "s", "s x", "s x^2")
 def sampler_deck(run):
     values = {
         "frames": SAMPLER_FRAMES,
-        "frame": f"{SAMPLER_FRAME * 1e9:.4f}n",
+        "frame": f"{SAMPLER_FRAME * 1e9:.6f}n",
         "track": f"{SAMPLER_TRACK * 1e9:.4f}n",
         "first_rise": f"{SAMPLER_FIRST_RISE * 1e9:.4f}n",
         "read": f"{SAMPLER_READ * 1e9:.4f}n",
