@@ -152,8 +152,25 @@ class Linearity:
     inl: np.ndarray
     missing: np.ndarray
     folds: int
+    drop: int
+    fold_v: float
     width_v: float
     span_v: float
+
+
+def folds_of(codes, step):
+    """Non-monotonic steps of a ramp's codes, the largest drop (codes) at one
+    of them, and the widest input (V) over which the code stays below the
+    highest code before it."""
+    codes = np.asarray(codes)
+    falls = np.diff(codes)
+    below = codes < np.maximum.accumulate(codes)
+    widest = 0
+    if below.any():
+        # lengths of the runs of points below the running maximum
+        edges = np.flatnonzero(np.diff(np.concatenate(([0], below.astype(np.int8), [0]))))
+        widest = int((edges[1::2] - edges[0::2]).max())
+    return int(np.count_nonzero(falls < 0)), int(max(0, -falls.min(initial=0))), widest * step
 
 
 def ramp(parameters, points_per_lsb=POINTS_PER_LSB):
@@ -180,8 +197,9 @@ def ramp(parameters, points_per_lsb=POINTS_PER_LSB):
     inner = np.arange(1, CODES - 1)
     dnl = counts[inner] * step / width - 1
     inl = (transitions[inner - 1] - transitions[0]) / width - (inner - 1)
+    folds, drop, fold_v = folds_of(codes, step)
     return Linearity(codes=inner, dnl=dnl, inl=inl, missing=np.flatnonzero(counts == 0),
-                     folds=int(np.count_nonzero(np.diff(codes) < 0)), width_v=width, span_v=span)
+                     folds=folds, drop=drop, fold_v=fold_v, width_v=width, span_v=span)
 
 
 def largest(values, codes):
@@ -195,7 +213,7 @@ def ramp_rows(results):
         result = "pass" if linearity.missing.size == 0 else f"FAIL, {linearity.missing.size} missing"
         rows.append((corner, str(linearity.missing.size), largest(linearity.dnl, linearity.codes),
                      largest(linearity.inl, linearity.codes), f"{1e3 * linearity.width_v:.4f}",
-                     str(linearity.folds), result))
+                     str(linearity.folds), str(linearity.drop), f"{linearity.fold_v / LSB:.3f}", result))
     return rows
 
 
@@ -210,11 +228,14 @@ def ramp_fragment(run, results):
         *paragraph("DNL and INL are in LSB by the endpoint method over codes 1 to 1022. The INL of a code "
                    "is the distance of its lower transition from the line through transitions 1 and 1023. "
                    "Where the transfer folds back, the width of a code counts every part of the ramp that "
-                   "gives it, and each fold is counted as a non-monotonic step. The results at each corner "
-                   "are given in the table below."),
+                   "gives it, and each fold is counted as a non-monotonic step. At each fold the code "
+                   "drops by some codes, and stays below the highest code before it over some width of "
+                   "the input: the table gives the largest drop and the widest such input, in LSB. The "
+                   "results at each corner are given in the table below."),
         "",
         *table(("Corner", "Missing codes", "Largest DNL (LSB)", "Largest INL (LSB)", "Code width (mV)",
-                "Non-monotonic steps", "Result"), ramp_rows(results)),
+                "Non-monotonic steps", "Largest drop (codes)", "Widest fold (LSB)", "Result"),
+               ramp_rows(results)),
         "",
         "The missing codes are listed below.",
         "",

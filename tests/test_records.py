@@ -78,6 +78,20 @@ def test_wide_first_step_widens_one_code(side, wide):
     assert linearity.missing.size == 0
 
 
+def test_folds_give_count_drop_and_width():
+    # falls at 2 -> 1 (one point below 2) and 5 -> 3 (two points below 5)
+    codes = [0, 1, 2, 1, 2, 3, 5, 3, 4, 5, 6]
+    assert records.folds_of(codes, 0.1 * LSB) == (2, 2, pytest.approx(0.2 * LSB))
+    # reversed order: a falling ramp folds at every step
+    assert records.folds_of(codes[::-1], 0.1 * LSB)[0] == 8
+    assert records.folds_of(np.arange(10), LSB) == (0, 0, 0)
+
+
+def test_ideal_ramp_has_no_folds():
+    linearity = records.ramp(ideal_parameters(), points_per_lsb=64)
+    assert (linearity.folds, linearity.drop, linearity.fold_v) == (0, 0, 0)
+
+
 def test_missing_codes_are_counted_and_fail():
     parameters = ideal_parameters()
     parameters.steps_p[4] += LSB
