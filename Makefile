@@ -63,7 +63,7 @@ signoff: all
 # offset runs its twenty seeds at every crossing as well. The results are
 # recorded in doc/crossings.rst.
 CROSSING_DIR     := build/crossings
-CROSSING_BENCHES := switch_track switch_hold cmp_noise cmp_offset dac_settle core_settle
+CROSSING_BENCHES := switch_track switch_hold cmp_noise cmp_offset cmp_clock dac_settle core_settle
 CROSSINGS        := ff_85c_1v14 ss_85c_1v14 ff_m40c_1v26 ss_bcs ff_wcs
 PASSIVES         := signoff/crossings/passives.toml
 

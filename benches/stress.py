@@ -12,7 +12,7 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -134,13 +134,17 @@ def main():
     folder = arguments.out.resolve()
     configuration = write_configuration(folder, runs)
 
+    print(f"{'run':12s} {'corner':8s} {'state':8s} {'wall s':>7s} {'cpu s':>7s}  codes", flush=True)
+    results = []
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        results = list(pool.map(lambda run: run_one(configuration, folder, run[0], run[1]), runs))
+        futures = [pool.submit(run_one, configuration, folder, name, corner) for name, corner, _ in runs]
+        for future in as_completed(futures):
+            result = future.result()
+            results.append(result)
+            codes = " ".join(f"{code:4d}" for code in result["codes"])
+            print(f"{result['name']:12s} {result['corner']:8s} {result['state']:8s} {result['wall']:7.0f} "
+                  f"{result['cpu']:7.0f}  {codes}", flush=True)
 
-    print(f"{'run':12s} {'corner':8s} {'state':8s} {'wall s':>7s} {'cpu s':>7s}  codes")
-    for result in results:
-        codes = " ".join(f"{code:4d}" for code in result["codes"])
-        print(f"{result['name']:12s} {result['corner']:8s} {result['state']:8s} {result['wall']:7.0f} {result['cpu']:7.0f}  {codes}")
     stopped = sum(result["state"] == "stopped" for result in results)
     failed = sum(result["state"] == "failed" for result in results)
     print(f"runs {len(results)}, stopped {stopped}, failed otherwise {failed}, "

@@ -21,7 +21,7 @@ CROSSINGS = {
     "ss_bcs": "ss devices, bcs res and cap, -40 C, 1.14 V",
     "ff_wcs": "ff devices, wcs res and cap, 85 C, 1.26 V",
 }
-BENCHES = ("switch_track", "switch_hold", "cmp_offset", "cmp_offset.seeds",
+BENCHES = ("switch_track", "switch_hold", "cmp_offset", "cmp_offset.seeds", "cmp_clock",
            "cmp_noise", "dac_settle", "core_settle")
 
 ROW = re.compile(r"^row (\S+), (met|missed) on the \S+: (\S+) (\S+) \((at (?:most|least) [^)]*)\) at (.*)$")

@@ -890,3 +890,66 @@ netlists of the model_agree runs of the stopped CI run of 4baa172, the kick
 deck gave -3.45 mV at tt, -3.75 mV at ss_cold and -2.73 mV at ff_hot for
 the 506 units, and the model then gave the transistors' DC-set codes within
 1 LSB at the three corners, against 3, 3 and 2 LSB without it.
+
+6.5 The model's block runs took most of the CI time
+---------------------------------------------------
+
+The clean-clone CI run of b4e5342 took 167 core-minutes of CPU, and the
+model bench was its largest share: 33 runs, and three more for the
+cdac_weight fault, each of about 120 s of CPU, beside three model_agree runs
+that repeat the same block decks. Timed alone at tt on the decks of one
+model run (ngspice's own elapsed time), the sampler deck took 48.8 s, the
+two DAC-step decks 15.9 s and 15.5 s, the kick deck 14.0 s and the offset
+deck 23.0 s. A profile of a converter run put 73 % of the time in the PSP
+evaluation and its calls to the maths library, so a deck costs its
+transistors times its Newton iterations, and most steps fall at edges.
+
+Each deck was rewritten as a plain deck in benches/ that the model fills
+through .param values (model/blocks.py, bench_deck):
+
+- benches/sampler.sp holds the switch pair, both extracted arrays, the
+  comparator in reset and sar_core's decoupling and wire loads, with the
+  interface cells of TRACK, PD and CMPCLK and one held-low cell a side for
+  the DAC inputs, which never switch there. With the same 24 frames it
+  moved no held value by more than 6 uV against the sar_core deck, with a
+  20 ns step limit in hold. Leaving the comparator out as well saved a
+  further quarter but moved the fitted level and slope terms by 3 %, so it
+  stays. The frames are now 7/12 of the sine's period (595 ns), so that
+  12 of them sample the 0.98 MHz sine every 30 degrees. Against the 24
+  frames of the old deck, the fitted held error moved by at most 62 uV
+  over the full-scale ellipse of level and slope, and the fit residual
+  rose from 2.9 to 9.6 uV rms, because evenly spread phases show the limit
+  of the seven terms that the 24 clustered ones hid. reltol 1e-3 halved the
+  run again but moved the cubic term by 20 %, so the deck keeps the
+  configuration's 1e-4. It takes 14.8 s.
+- benches/core_hold.sp is the DAC-step and kick deck, sar_core in hold
+  with each DAC line raised at a given time. It prints both plates before
+  every clock edge and the kick after it, so one deck serves all three
+  runs. At reltol 1e-3 the steps moved by at most 40 uV (0.02 %) and the
+  kick of the 506 units by 3 % (-3.554 against -3.445 mV at tt). The kick
+  run now stops after its first evaluation, since the next two gave the
+  same value within 1 uV. The three runs take 8.9, 8.5 and 6.3 s.
+- The offset deck is benches/cmp_offset.sp itself at five common modes.
+  Its search reads the latch 7 ns after the clock edge, not 15 ns, and
+  starts each common mode after the first from the offset before it, with
+  eight halving steps over +-3.2 mV and the whole search again if it ends
+  at that window's edge. It takes 12.0 s.
+
+One model run at tt then took 53 s of CPU in place of 123 s
+(`signoff sim signoff/descentsar.toml model --corner tt`), with SNDR 57.64
+against 57.71 dB and SFDR 72.76 against 72.90 dB. Swapping the new
+parameters one group at a time into the old set moved the SFDR by +0.21 dB
+for the sampler, +0.11 dB for the steps and +0.12 dB for the kick, each
+within the spread that the step limit alone gave. model_agree still gave
+1 LSB at tt.
+
+The comparator bench was split the same way. cmp_offset ran its clocked
+run for every one of its 60 mismatch samples, whose delay, energy and
+reset figures no row judges, so that run moved into benches/cmp_clock.sp,
+which runs at the nominal corners only (rows cmp_delay and
+cmp_reset_equal). A sample then takes 6.4 s of CPU in place of about 19 s,
+and the 20 offset changes at tt each moved by exactly one step of the
+search (12.5 uV), 0.6875 mV worst against 0.675 mV. core_settle took
+176 s because the 0.02 ns print step capped its steps: with a 0.1 ns cap it
+takes 56 s at ss_cold and gives 6.38 ns against 6.45 ns, and no jump
+moved by more than 0.1 ns at tt.
