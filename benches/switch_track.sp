@@ -118,7 +118,7 @@ foreach side p n
   foreach one $first
     let analog = analog + 1
   end
-  foreach net trackb early early1 delay1 delay2 delay3 late hold hold1 tracking charge charge1 charge2 pdb
+  foreach net trackb early early1 delay1 delay2 delay3 late hold hold1 tracking charge charge1 charge2 pdb pdb1 pdlate
     set first  = ( $first  xs{$side}.$net xs{$side}.$net )
     set second = ( $second vdda           vss )
   end

@@ -4,6 +4,8 @@
 * The NMOS devices on the boosted gate sit in one isolated p-well (well). It
 * follows the bottom plate while tracking and VSS otherwise, so no gate-to-bulk
 * pair sees more than VDDA. In power-down both capacitor plates rest at VDDA.
+* PD opens the switch at once, but reaches the bottom plate only through
+* pdlate, after the gate has been discharged as in a normal hold.
 
 .subckt bootstrap_switch VDDA VSS TRACK PD VIN VOUT
 
@@ -20,6 +22,10 @@ XNI1 trackb TRACK VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p p
 XPE1 early1 trackb VDDA   VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPE2 early  PD     early1 VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * series pair doubled
+XCE1 early1 early  early1 VDDA sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* In power-down XPE2 leaves early1 floating at VDDA, and the fall of TRACK
+* kicked it to 1.21 VDDA through XPE1. This gate capacitor of about 9 fF to
+* early is inverted only while early is low and early1 high.
 XNE1 early  trackb VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XNE2 early  PD     VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -54,16 +60,27 @@ XPT1 tracking hold VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p 
 XNT1 tracking hold VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 * small: a fast edge of tracking kicks pgate above VDDA
 
-* charge = not ((late and early) or PD): released on late, set again on early
-XPC1 charge1 PD    VDDA    VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPC2 charge  late  charge1 VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPC3 charge  early charge1 VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNC1 charge  late  charge2 VSS  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
-XNC2 charge2 early VSS     VSS  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
-XNC3 charge  PD    VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+* charge = not ((late and early) or pdlate): released on late, set again on early
+XPC1 charge1 pdlate VDDA    VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPC2 charge  late   charge1 VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPC3 charge  early  charge1 VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNC1 charge  late   charge2 VSS  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XNC2 charge2 early  VSS     VSS  sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XNC3 charge  pdlate VSS     VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
-XPP1 pdb PD VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNP1 pdb PD VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+* pdlate = PD and delay3
+XPP1 pdb    PD     VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XPP2 pdb    delay3 VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XNP1 pdb    delay3 pdb1 VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XNP2 pdb1   PD     VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XPL1 pdlate pdb    VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNL1 pdlate pdb    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+* PD that comes while tracking reaches the bottom plate 0.4 to 0.95 ns after
+* the gate is discharged, when delay3 rises, and PD that comes in hold at once.
+* Lifting the bottom plate with PD itself, while the boost capacitor still
+* drove the gate, had put 1.34 VDDA across XMD1. Minimum devices, because speed
+* is irrelevant. XPP2 is off in power-down, and its long channel leaks a tenth
+* as much. The later input is on top of the stack.
 
 * ------------------------------------------------------- boost capacitor ----
 XCB top bottom cap_cmim w=10u l=10u
@@ -76,8 +93,10 @@ XMCP top gate VDDA top sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 XMBN bottom charge VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 1 um: bottom plate to ground in well under 1 ns
 
-XMBP bottom pdb VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* power-down only: empties the capacitor, speed irrelevant
+XMBP bottom pdb VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+* power-down only: empties the capacitor. Weak on purpose, so XMCP holds the
+* top plate within 0.02 V of VDDA while the bottom plate rises in about 13 ns.
+* A 0.5 um by 0.13 um device pushed it 0.09 V above VDDA.
 
 * ------------------------------------------------------------ gate drive ----
 * pgate is VDDA in hold and follows the bottom plate while tracking
