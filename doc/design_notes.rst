@@ -580,11 +580,134 @@ figure well beyond the overshoot of note 3.8, as the table below shows for
      - 1.160
      - gate against VIN, 0 V side (XM1 and XMIN, gate to source)
 
-The fix belongs in bootstrap_switch and is not made yet: XMBP must wait
-until hold has discharged the gate. A trial on a copy of the tt run with
-pdb taken from a NAND of PD and hold brought the analog pairs back to
-1.076 VDDA, but kicked the charge NAND's inner node to 1.19 VDDA, so that
-change alone is not enough.
+PD now reaches the bottom plate only through pdlate, which is PD and
+delay3. A power-down that comes while tracking therefore starts as a normal
+hold: early falls, hold discharges the gate through XMD1 and XMD2 while
+charge pulls the bottom plate to VSS, and only when delay3 rises does pdb
+lift the bottom plate and pdlate stop the charging. That is 0.64 ns (tt),
+0.95 ns (ss_cold) and 0.43 ns (ff_hot) after the gate is below 0.1 V. In
+hold delay3 is already high, so PD acts at once as before. XMBP is now
+0.3 um by 0.5 um, and the top plate stays within 0.02 V of VDDA while the
+bottom plate rises, where the 0.5 um by 0.13 um device had pushed it 0.09 V
+above. Once PD has turned XPE2 off, the fall of TRACK kicked the floating
+early1 to 1.21 VDDA (ss_cold) through XPE1. A PMOS gate capacitor (XCE1)
+from early1 to early, inverted only while early is low and early1 high,
+holds it to 1.06 VDDA. The new nets pdb1 and pdlate are on the bench's
+stress list.
+
+The final circuit gives the figures below, from
+`signoff sim signoff/descentsar.toml switch_track --corner C --samples 0`
+(runs /work/runs/h4_final_track_C). The figures in parentheses are those
+before the change (/work/runs/h2_track_after_tt, _ss and _ff). The worst
+pair at every corner is a start-of-tracking overshoot of note 3.8. At
+ff_hot it is the one of frame 10 (0 V on the N side), which the former
+circuit reaches there as well (1.085, trial deck v0_ff in
+/work/runs/h4_trial).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst ratio
+     - Worst pair
+     - track_error_mv
+     - tau_ns
+     - pair_pd_na
+   * - tt
+     - 1.076 (1.239 before)
+     - bottom against VDDA, 0 V side
+     - 0.148 (0.148)
+     - 1.239 (1.236)
+     - 1.40 (1.34)
+   * - ss_cold
+     - 1.074 (1.336)
+     - tracking against VDDA
+     - 0.117 (0.118)
+     - 1.305 (1.305)
+     - 0.069 (0.061)
+   * - ff_hot
+     - 1.085 (1.160)
+     - bottom against VDDA, 0 V side
+     - 0.371 (0.373)
+     - 1.303 (1.299)
+     - 85.3 (85.3)
+
+boost_wake_ratio stays 1 at every corner. switch_hold gives hold_leak_na of
+0.086 at ff_hot (/work/runs/h4_final_hold_ff_hot), and adc_wake a wake_ns
+of 594 at ss_cold (/work/runs/h4_wake_ss_cold), both as before. The fault
+pd_slip still gives pair_pd_na of 38635 nA at tt and 34102 nA at ss_cold
+(/work/runs/h4_final_fault_pd_slip_C).
+
+The attempts were run as ngspice on the deck that
+`signoff sim signoff/descentsar.toml switch_track --corner C` writes, with
+the bootstrap_switch subcircuit replaced (/work/runs/h4_trial). Attempt 1
+is the earlier trial on a copy of the tt run (/work/runs/h2_trial/nandfix_tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Worst ratio
+     - Against it
+   * - 1
+     - pdb from a NAND of PD and hold
+     - 1.191 (tt)
+     - charge2 kicked, track_error 0.137 mV
+   * - 2
+     - pdlate = PD and delay1 and delay3 on the charge gate and on pdb,
+       PD moved to the top of the early stack
+     - 1.097 (ss_cold)
+     - early kicked above VDDA through XPE2 at every fall of TRACK
+   * - 3
+     - as 2 with the stack order kept and a PMOS holding early1 at VDDA in
+       power-down, then XMBP 0.3 um by 0.5 um
+     - 1.078, then 1.076 (tt)
+     - pair_pd_na 106.1 nA at ff_hot, because XPE2 then leaks with its
+       full drain voltage
+   * - 4
+     - as 3 with a gate capacitor on early1 in place of the PMOS, NMOS or
+       PMOS to early
+     - 1.075 or 1.070 (ss_cold), 1.085 or 1.086 (ff_hot)
+     - pair_pd_na 92.4 or 91.2 nA at ff_hot, from the three PMOS of the
+       NAND
+   * - 5
+     - as 4 with the PMOS capacitor, a NAND of PD and delay3 only, XPP2
+       0.5 um long
+     - 1.076, 1.074, 1.085
+     - none, this is the design
+
+The bench raises PD only halfway through tracking. Trial decks therefore
+moved the PD edge over frame 10 at every corner, in steps down to 0.025 ns
+near the edges of TRACK, from the rise of TRACK to 60 ns into hold, and
+took the stress over every terminal pair of every device and every logic
+net against both rails. After the PD edge the worst ratio stays at 1.082
+(tt), 1.079 (ss_cold) and 1.087 (ff_hot) or below, except in two narrow
+windows, which remain open.
+
+- PD 0.1 to 0.45 ns after TRACK starts to rise, a window about 0.2 ns wide
+  at each corner. early then pulses for less than the delay chain, and its
+  fall kicks charge2 below VSS while both inputs of the charge NAND are low:
+  1.153 (tt), 1.200 (ss_cold) and 1.125 (ff_hot). At ss_cold the hold
+  NAND's inner node hold1 is kicked the same way (1.143). The former
+  circuit, run at some of the same PD times, reaches 1.157, 1.185 and 1.129
+  on charge2. A PMOS from charge2 to charge gated by early (attempt 6)
+  mended the race at tt but lifted charge2 to 1.096 VDDA at every start of
+  tracking (ss_cold), so it was not kept.
+- PD 0 to 0.2 ns after TRACK starts to fall. XPE1 and XPE2 then turn off
+  together and early1 is kicked before early has fallen, while XCE1 is not
+  yet inverted: up to 1.125 (tt), 1.179 (ss_cold) and 1.089 (ff_hot). The
+  former circuit puts 1.255 on early1 and 1.305 across XMD1 at ss_cold
+  there. A capacitor on early1 switched by an inverter of PD (attempt 7)
+  let the inverter's output be kicked to 1.18 VDDA at wake-up (tt), and an
+  NMOS capacitor from early1 to VSS (attempt 8) still gave 1.132 at ss_cold
+  in the window, so neither was kept.
+
+sar_ctrl clears TRACK through its asynchronous reset, so in the converter
+TRACK falls some gate delays after PD, ahead of the second window. With PD
+0.2 ns ahead of TRACK the worst ratio after the edge was 1.050 (tt), 1.065
+(ss_cold) and 1.044 (ff_hot). The converter's own delay from PD to TRACK
+was not simulated.
 
 4. Comparator
 =============
