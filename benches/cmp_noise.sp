@@ -1,6 +1,6 @@
-cmp_noise comparator input noise estimate from .noise
+cmp_noise comparator input noise estimate from .noise and charge injection
 * ----------------------------------------------------------------------------
-* cmp_noise.sp   comparator input noise estimate from .noise
+* cmp_noise.sp   comparator input noise, .noise weighted by charge injection
 * ----------------------------------------------------------------------------
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -28,6 +28,10 @@ VCMN  cmn    0    0.4
 RINN  cmn    inn  1k noisy=0
 XCIN  inn 0 cap_cmim w=27.7u l=27.7u
 
+* Test charge on the latch node SP. It is zero except in the injection runs,
+* which weigh each instant of the comparison.
+IINJ  0 xdut.sp pulse(0 0 0 5p 5p 10p 100n)
+
 * ----------------------------------------------------------------------------
 * Comparator and its loads
 * ----------------------------------------------------------------------------
@@ -44,17 +48,49 @@ XLDN  loadn outn vddc 0 sg13g2_buf_1
 .control
 set num_threads=1
 
+* Devices that drive the latch nodes
+set pairs   = ( xmip1 xmip2 xmip3 xmip4 xmip5 xmip6 xmip7 xmip8 xmin1 xmin2 xmin3 xmin4 xmin5 xmin6 xmin7 xmin8 )
+set latches = ( xmln1 xmln2 xmln3 xmln4 xmln5 xmln6 xmln7 xmln8 )
+set resets  = ( xmrsp xmrsn )
+save all
+foreach dev $pairs
+  save @n.xdut.{$dev}.nsg13_lv_pmos[sid]
+end
+foreach dev $latches $resets
+  save @n.xdut.{$dev}.nsg13_lv_nmos[sid]
+end
+
 let cmlist    = vector(2)
 let cmlist[0] = 0.4
 let cmlist[1] = 0
 let tint      = vector(2)
 let rms       = vector(2)
+let oprms     = vector(2)
+let wpair     = vector(2)
+let wlatch    = vector(2)
+let resetrms  = vector(2)
+let pairrms   = vector(2)
+let latchrms  = vector(2)
 let split     = vector(2)
 let worst     = 0
 let bad       = 0
 
 * Noise below the bin of a 4096-point record at 2 MS/s reads as offset.
 let flow = 2e6 / 4096
+
+* Injection runs: a 10 nA pulse of 15 ps (0.15 aC) at each instant of a 20 ps
+* grid, compared with a 1 uV input. Every run is read at the instant where the
+* input's response reaches 10 mV, which is still linear, and the balanced
+* run's own imbalance is subtracted from each reading.
+let grid     = 10e-12
+let hstep    = 20e-12
+let early    = 0.4e-9
+let dv       = 1e-6
+let level    = 10e-3
+let inject   = 10e-9
+let charge   = inject * 15e-12
+let instants = vector(150)
+let weights  = vector(150)
 
 let icm = 0
 repeat 2
@@ -68,7 +104,9 @@ repeat 2
 * The pair integrates its current on the latch nodes until they reach the
 * threshold of the NMOS latch, where regeneration takes over. T_int runs from
 * the clock edge to that point, with the inputs equal. The threshold is read
-* from one latch device in reset.
+* from one latch device in reset. This balanced run is also the trajectory
+* that the injection runs perturb, and it gives the noise density of every
+* device along it.
   alter @vck[pulse] = [ 0 0 2n 100p 100p 15.5n 31.25n ]
   op
   set run = $curplot
@@ -86,8 +124,103 @@ repeat 2
   meas tran tclk when v(cmpclk)=$&half rise=1
   meas tran tlatch when common=$&vtn rise=1
   setplot const
-  let tint[icm] = {$run}.tlatch - {$run}.tclk
+  let tclk    = {$run}.tclk
+  let tlatch  = {$run}.tlatch
+  let tint[icm] = tlatch - tclk
+  setplot $run
+  let vd       = v(xdut.sp) - v(xdut.sn)
+  let sidpair  = 0 * time
+  let sidlatch = 0 * time
+  let sidreset = 0 * time
+  foreach dev $pairs
+    let sidpair = sidpair + @n.xdut.{$dev}.nsg13_lv_pmos[sid]
+  end
+  foreach dev $latches
+    let sidlatch = sidlatch + @n.xdut.{$dev}.nsg13_lv_nmos[sid]
+  end
+  foreach dev $resets
+    let sidreset = sidreset + @n.xdut.{$dev}.nsg13_lv_nmos[sid]
+  end
+  linearize vd sidpair sidlatch sidreset
+  set base = $curplot
   destroy $run
+
+* ----------------------------------------------------------------------------
+* Weight of each instant
+* ----------------------------------------------------------------------------
+* A charge q put on SP at instant t moves the differential that the latch
+* resolves as much as an input of weight(t) q at the pins does. The weight
+* rises from zero as the reset lets go of the latch nodes, stays flat while
+* the pair integrates and falls with the regeneration time constant after
+* T_int. Grid instants are taken from 0.4 ns ahead of the clock edge until
+* the weight squared falls under 1e-4 of its peak.
+  alter vdp dc = $&dv
+  tran 10p 8n 0 20p
+  set run = $curplot
+  let vd = v(xdut.sp) - v(xdut.sn)
+  meas tran tsignal when vd=$&level rise=1
+  linearize vd
+  set lin = $curplot
+  setplot const
+  let iobs    = ceil({$run}.tsignal / grid)
+  let tobs    = iobs * grid
+  let gain    = ({$lin}.vd[iobs] - {$base}.vd[iobs]) / dv
+  let tstop   = tobs + 2 * grid
+  let tstart  = grid * floor((tclk - early) / grid)
+  destroy $run
+  destroy $lin
+  alter vdp dc = 0
+
+  let count = 0
+  let peak  = 0
+  repeat 150
+    setplot const
+    let tinj  = tstart + count * hstep
+    let delay = tinj - 10p
+    alter @iinj[pulse] = [ 0 $&inject $&delay 5p 5p 10p 100n ]
+    tran 10p $&tstop 0 20p
+    set run = $curplot
+    let vd = v(xdut.sp) - v(xdut.sn)
+    linearize vd
+    set lin = $curplot
+    setplot const
+    let instants[count] = tinj
+    let weights[count]  = ({$lin}.vd[iobs] - {$base}.vd[iobs]) / charge / gain
+    destroy $run
+    destroy $lin
+    let square = weights[count] * weights[count]
+    if square > peak
+      let peak = square
+    end
+    let count = count + 1
+    if tinj > tlatch and square < 1e-4 * peak
+      break
+    end
+  end
+  alter @iinj[pulse] = [ 0 0 0 5p 5p 10p 100n ]
+
+* The last instant must settle into the common regeneration before tobs, and
+* the weight must have fallen within the grid, or the figure is voided.
+  if tinj > tobs - 0.3n or square >= 1e-4 * peak
+    let bad = bad + 1
+  end
+
+* Charge variance of a white current of one-sided density S over dt is S dt / 2.
+  let varpair  = 0
+  let varlatch = 0
+  let varreset = 0
+  let k = 0
+  repeat 150
+    if k < count
+      let index    = floor(instants[k] / grid + 0.5)
+      let square   = weights[k] * weights[k] * hstep / 2
+      let varpair  = varpair + {$base}.sidpair[index] * square
+      let varlatch = varlatch + {$base}.sidlatch[index] * square
+      let varreset = varreset + {$base}.sidreset[index] * square
+    end
+    let k = k + 1
+  end
+  destroy $base
 
 * ----------------------------------------------------------------------------
 * Operating point of the integration phase
@@ -111,12 +244,12 @@ repeat 2
   destroy $run
 
 * ----------------------------------------------------------------------------
-* Input noise over the integration bandwidth
+* Noise of each device at the operating point
 * ----------------------------------------------------------------------------
 * A window of length T_int passes white noise with an equivalent bandwidth of
-* 1/(2 T_int), so the spectrum is integrated up to there. ngspice refers the
-* noise to VDP, ahead of the 1k and DAC pole at about 140 MHz, so the spectrum
-* is scaled by the gain from VDP to the comparator pins before integration.
+* 1/(2 T_int), so each contribution is integrated up to there. ngspice refers
+* the noise to VDP, ahead of the 1k and DAC pole at about 140 MHz, so the
+* spectrum is scaled by the gain from VDP to the comparator pins first.
   let fhigh = 1 / (2 * tint[icm])
   ac dec 40 $&flow $&fhigh
   set run = $curplot
@@ -126,25 +259,65 @@ repeat 2
   destroy $run
 
 * The op behind .noise needed more than the default 100 iterations at the
-* metastable point. Each .noise makes a spectrum plot and a total plot, so the
-* spectrum of pass icm is plot noise(2 icm + 1).
+* metastable point. Each .noise makes a spectrum plot and then a total plot.
+* The last argument asks for the contribution of every device.
   option itl1=1000
-  noise v(xdut.sp, xdut.sn) vdp dec 40 $&flow $&fhigh
-  let spectrum = 2 * icm + 1
-  setplot noise$&spectrum
+  noise v(xdut.sp, xdut.sn) vdp dec 40 $&flow $&fhigh 1
+  set totals = $curplot
+  setplot previous
   set run = $curplot
-  let density = (inoise_spectrum * const.pingain) * (inoise_spectrum * const.pingain)
-  let points = length(frequency)
-  let total = 0
+  let topins   = (inoise_spectrum * const.pingain / onoise_spectrum)^2
+  let total    = onoise_spectrum^2
+  let pair     = 0 * frequency
+  let pairch   = 0 * frequency
+  let latchall = 0 * frequency
+  let latchch  = 0 * frequency
+  foreach dev $pairs
+    let pair   = pair + onoise_n.xdut.{$dev}.nsg13_lv_pmos^2
+    let pairch = pairch + onoise_n.xdut.{$dev}.nsg13_lv_pmos_idid^2
+  end
+  foreach dev $latches
+    let latchall = latchall + onoise_n.xdut.{$dev}.nsg13_lv_nmos^2
+    let latchch  = latchch + onoise_n.xdut.{$dev}.nsg13_lv_nmos_idid^2
+  end
+
+* Trapezoids over frequency, in V^2 at the pins
+  let last  = length(frequency) - 1
+  let width = frequency[1,last] - frequency[0,last-1]
+  let bands = vector(5)
   let k = 0
-  repeat 1000
-    if k < points - 1
-      let total = total + (frequency[k+1] - frequency[k]) * (density[k+1] + density[k]) / 2
-    end
+  foreach density total pair pairch latchall latchch
+    let inpins   = {$density} * topins
+    let bands[k] = mean(width * (inpins[1,last] + inpins[0,last-1]) / 2) * last
     let k = k + 1
   end
   setplot const
-  let rms[icm] = sqrt({$run}.total)
+  let bands = {$run}.bands
+  destroy $run
+  destroy $totals
+
+* ----------------------------------------------------------------------------
+* Weighted estimate
+* ----------------------------------------------------------------------------
+* The channel noise of the pair and of the latch, weighted by the injection
+* runs, replaces their channel noise at the operating point. Their other
+* noise (mostly induced gate noise) is scaled by the same weight, and the rest
+* of the circuit keeps its .noise figure. The reset switches are off at the
+* operating point and enter through the injection runs alone, as the kT/C
+* left on the latch nodes when they open.
+*
+* ngspice's devices are silent in transient, so this stays an estimate. The
+* other noise is 13 to 20 % of the variance, and weighting it by zero or by
+* twice the channel weight would move the figure by about 10 %. The grid,
+* pulse, input and reading level move it by less than 0.5 %.
+  let wpair[icm]    = varpair / bands[2]
+  let wlatch[icm]   = varlatch / bands[4]
+  let rest          = bands[0] - bands[1] - bands[3]
+  let oprms[icm]    = sqrt(bands[0])
+  let resetrms[icm] = sqrt(varreset)
+  let pairrms[icm]  = sqrt(wpair[icm] * bands[1])
+  let latchrms[icm] = sqrt(wlatch[icm] * bands[3])
+  let rms[icm]      = sqrt(wpair[icm] * bands[1] + wlatch[icm] * bands[3] + varreset + rest)
   if rms[icm] > worst
     let worst = rms[icm]
   end
@@ -154,14 +327,38 @@ end
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
-let noise04_mv = rms[0] * 1000
-let noise0_mv  = rms[1] * 1000
-let tint04_ns  = tint[0] * 1e9
-let tint0_ns   = tint[1] * 1e9
-let split_mv   = vecmax(split) * 1000
-let worst_mv   = worst * 1000
+let noise04_mv  = rms[0] * 1000
+let noise0_mv   = rms[1] * 1000
+let op04_mv     = oprms[0] * 1000
+let op0_mv      = oprms[1] * 1000
+let pairc04_mv  = pairrms[0] * 1000
+let pairc0_mv   = pairrms[1] * 1000
+let latchc04_mv = latchrms[0] * 1000
+let latchc0_mv  = latchrms[1] * 1000
+let reset04_mv  = resetrms[0] * 1000
+let reset0_mv   = resetrms[1] * 1000
+let pair04      = wpair[0]
+let pair0       = wpair[1]
+let latch04     = wlatch[0]
+let latch0      = wlatch[1]
+let tint04_ns   = tint[0] * 1e9
+let tint0_ns    = tint[1] * 1e9
+let split_mv    = vecmax(split) * 1000
+let worst_mv    = worst * 1000
 echo "noise_cm04_mv = $&noise04_mv"
 echo "noise_cm0_mv = $&noise0_mv"
+echo "noise_op_cm04_mv = $&op04_mv"
+echo "noise_op_cm0_mv = $&op0_mv"
+echo "pair_cm04_mv = $&pairc04_mv"
+echo "pair_cm0_mv = $&pairc0_mv"
+echo "latch_cm04_mv = $&latchc04_mv"
+echo "latch_cm0_mv = $&latchc0_mv"
+echo "reset_cm04_mv = $&reset04_mv"
+echo "reset_cm0_mv = $&reset0_mv"
+echo "pair_weight_cm04 = $&pair04"
+echo "pair_weight_cm0 = $&pair0"
+echo "latch_weight_cm04 = $&latch04"
+echo "latch_weight_cm0 = $&latch0"
 echo "tint_cm04_ns = $&tint04_ns"
 echo "tint_cm0_ns = $&tint0_ns"
 echo "op_split_mv = $&split_mv"
