@@ -575,7 +575,9 @@ the latch nodes at 20 mV (tail starved), which read 3.6 mV, so the bench
 prints no figure unless the latch nodes are within 10 mV of each other,
 their mean is above 0.2 V and DONE is low. ngspice also refers the noise to
 the source ahead of the 1 k and DAC pole, which read 2.7 mV at tt until the
-spectrum was scaled by the gain from that source to the pins.
+spectrum was scaled by the gain from that source to the pins. This
+estimate weighted every device as if it sat at the metastable point for the
+whole of T_int. Note 4.10 replaces that weighting.
 
 4.8 Input noise above its budget and a slow decision when hot
 -------------------------------------------------------------
@@ -592,8 +594,8 @@ the tail has only 0.12 V across it.
 The pair and the latch were doubled (eight 2 by 0.8 um devices and four
 3 by 0.5 um devices a side) and the tail widened from 1 um to 2.5 um. A 2 um
 tail left the decision at 3.013 ns, and a 0.3 um latch of equal area was
-slower (3.054 ns). The noise is now 0.469 mV at tt, 0.370 mV at ss_cold and
-0.567 mV at ff_hot, the decision 2.455 ns at ss_cold and 2.806 ns at ss and
+slower (3.054 ns). This gave 0.469 mV at tt, 0.370 mV at ss_cold and
+0.567 mV at ff_hot with the estimate of note 4.7, the decision 2.455 ns at ss_cold and 2.806 ns at ss and
 85 C, and the largest offset change over 20 seeds 0.825 mV (ff_hot). The
 cost is energy, 0.66 pJ a decision at tt and 0.92 pJ at ff_hot against a
 0.45 pJ target, and 77.5 nA of idle current at ff_hot.
@@ -667,6 +669,218 @@ input. Its effect on the codes is mostly a gain error, and the DC set stays
 within 0.59 LSB of its straight line at every corner (CI run of 0f378f1;
 0.50 LSB on the shorter DC set in the CI run of dfb77ee). The model takes the
 kick from a block run of its own (note 6.4).
+
+4.10 The noise estimate weighted over the comparison
+----------------------------------------------------
+
+Review finding R5-2 found that the estimate of note 4.7 held by less than
+its own error. The tail node recharges for about 0.23 ns of T_int, so the
+pair integrates less than its gm times T_int, while the latch NMOS, which
+carried about half of the .noise variance, is off while the pair
+integrates. The reset switches, which are off at the metastable point, also
+leave kT/C on the latch nodes when they open, and .noise cannot see it.
+
+cmp_noise now weights every instant of the comparison by charge injection.
+On the balanced transient of the T_int run, a 0.15 aC pulse is put on SP
+at each instant of a 20 ps grid from 0.4 ns ahead of the clock edge, and
+the differential it leaves is compared with that of a 1 uV input, both read
+where the input's response has grown to 10 mV. The ratio w(t) is the input
+voltage that a charge injected at t is worth. It rises as the reset lets go
+(the 0.5 um reset switch has about 1.4 kOhm), is flat at about 5.9e12 V/C
+while the pair integrates and falls after T_int with the regeneration time
+constant (about 0.12 ns at tt on the sizing of note 4.8). The channel noise of every device on the
+latch nodes (pair, latch NMOS and reset switches) is taken from the model's
+own density along the balanced run (the PSP operating-point value sid), and
+the sum over devices of the integral of sid(t) w(t)^2 / 2 gives its input
+variance. The pair's and the latch's other noise at the metastable point,
+mostly induced gate noise, is scaled by the same weight, and the rest of
+the circuit keeps its .noise figure. ngspice's devices are silent in
+transient, so the figure stays an estimate.
+
+The injection itself moves the figure by less than 0.5 % when the grid is
+halved to 10 ps, the pulse taken at 5 or 20 nA, the input at 3 uV or the
+reading at 3 mV (tt, sizing of note 4.8). The remaining error is the weighting
+of the other noise, 13 to 20 % of the variance on the kept sizing, which
+follows the channel noise here. Weighting it by zero or by twice the channel weight would move
+the figure by about 10 % (rms). The figure assumes that each device's
+density follows its bias instantly, and it is taken on nominal devices.
+
+On the sizing of note 4.8 the weighted estimate read higher than the old
+one at every corner (cmp_noise runs at each corner, `signoff sim
+signoff/descentsar.toml cmp_noise`). The worst common mode is 0 V
+everywhere:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Note 4.7 (mV)
+     - Weighted (mV)
+     - Pair weight
+     - Latch weight
+     - Reset kT/C (mV)
+   * - tt
+     - 0.469
+     - 0.511
+     - 1.93
+     - 0.32
+     - 0.143
+   * - ss_cold
+     - 0.370
+     - 0.400
+     - 2.00
+     - 0.27
+     - 0.105
+   * - ff_hot
+     - 0.567
+     - 0.605
+     - 1.75
+     - 0.36
+     - 0.171
+
+The pair weight is its weighted channel variance over its channel variance
+at the metastable point. It also carries the regeneration after T_int and
+whatever else .noise misses, so it differs from the 1.58 that the tail
+recharge alone gives over T_int (tt, 0.4 V). At ff_hot the pair held 76 % of the variance,
+the latch 16 % and the reset 8 %, so the comparator was resized.
+
+Each sizing below was run on the flattened cmp_noise and cmp_offset decks
+of those runs with the comparator edited, nominal devices only. The noise
+is the worst common mode at ff_hot, delay and energy are those of cmp_offset
+at ss and 85 C (its slowest crossing), and the input capacitance is that of
+one pin in reset at tt and 0.4 V, from an AC run at 1 MHz. The latch is
+four 3 by 0.5 um devices a side and the tail 2.5 um unless listed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Pair a side
+     - Other change
+     - Noise (mV)
+     - Delay (ns)
+     - Energy (pJ)
+     - Input (fF)
+   * - 0
+     - 8 x 2/0.8 um
+     - none (note 4.8)
+     - 0.605
+     - 2.806
+     - 0.579
+     - 34.0
+   * - 1
+     - 8 x 2.5/0.8 um
+     - latch 3.75 um, tail 3.1 um
+     - 0.553
+     - 2.842
+     - 0.698
+     - 42.6
+   * - 2
+     - 8 x 2.5/0.64 um
+     -
+     - 0.518
+     - 2.522
+     - 0.602
+     - 36.8
+   * - 3
+     - 8 x 2.5/0.8 um
+     -
+     - 0.550
+     - 2.748
+     - 0.622
+     - 42.5
+   * - 4
+     - 8 x 3.2/0.5 um
+     -
+     - 0.432
+     - 2.322
+     - 0.640
+     - 40.7
+   * - 5
+     - 8 x 2/0.8 um
+     - latch 3.75 um, tail 3.1 um
+     - 0.606
+     - 2.935
+     - 0.656
+     - 34.0
+   * - 6
+     - 8 x 2/0.8 um
+     - latch 4.5 um, tail 3.75 um
+     - 0.606
+     - 3.063
+     - 0.732
+     - 34.1
+   * - 7
+     - 8 x 2.5/0.5 um
+     -
+     - 0.481
+     - 2.333
+     - 0.590
+     - 31.8
+   * - 8
+     - 8 x 2/0.64 um
+     -
+     - 0.568
+     - 2.570
+     - 0.565
+     - 29.5
+   * - 9
+     - 8 x 2/0.5 um
+     -
+     - 0.526
+     - 2.370
+     - 0.554
+     - 25.5
+   * - 10
+     - 8 x 2.6/0.5 um
+     -
+     - 0.471
+     - 2.327
+     - 0.598
+     - 33.1
+
+A larger latch and tail (trials 5 and 6) buy nothing, because the extra
+tail current lowers the pair's gm/ID as much as the extra charge helps, and
+they are slower. A wider pair (trials 1 and 3) loads the top plates. A
+shorter pair raises gm/ID and the pair's current at once, which lowers the
+noise and the decision time together. Trial 4 was taken through every
+corner first: 0.372, 0.298 and 0.432 mV, and 0.600, 0.525 and 0.875 mV of
+largest offset change over 20 seeds at tt, ss_cold and ff_hot. In adc_dc at
+ff_hot, however, its gain error rose from 5.94 to 6.56 % and the +-0.75 V
+levels gave codes 0 and 1023 in place of 3 and 1020 (note 1.5), so it was
+dropped. Trial 7 stopped cmp_offset at ff_hot on seed 18 with 'timestep too
+small' at 0.29 ns, after the first operating point left the NOR latch
+halfway (outputs at 0.65 V, note 4.4). Pairs of 2.4 and 2.6 um ran that seed
+through, so the stop is numerical, and it is the reason the kept width is
+2.6 um rather than 2.5 um.
+
+The pair is now eight 2.6 by 0.5 um devices a side (trial 10), with 19 % less
+gate area than before. The weighted noise is 0.407 mV at tt, 0.325 mV at
+ss_cold and 0.471 mV at ff_hot, so the 0.6 mV limit holds with its 10 %
+error at every corner. cmp_offset with 20 seeds gave a largest offset change
+of 0.650, 0.575 and 0.900 mV at tt, ss_cold and ff_hot (0.825 mV at ff_hot
+before, same seeds) and no equal reset phase. The slowest decision is
+2.327 ns at ss and 85 C (2.806 ns before). Energy is 0.668, 0.545 and
+0.936 pJ a decision (0.662, 0.523 and 0.920 pJ before), and idle current
+46 nA at tt and 78 nA at ff_hot. The pair runs at a gm/ID of 7.8 at tt and
+0.4 V common mode, against 6.4 before.
+
+The top plates see no more of the comparator than before. adc_dc gave
+18.81 uW, 0.58 LSB, a gain error of 5.31 % and end codes 6 and 1017 at tt
+(18.62 uW, 0.50 LSB, 5.10 %, 7 and 1016 before), and 24.00 uW, 0.50 LSB,
+5.94 % and end codes 3 and 1020 at ff_hot (24.42 uW before, the rest
+unchanged). The first evaluation
+lifts a floating 1.15 pF top plate by 12.2 mV at 0.4 V and 27.3 mV at 0 V
+common mode (tt), against 17.4 and 36.7 mV with the longer pair, so the
+kick of note 4.9 is smaller as well.
+
+Three traps of ngspice's control language were met on the way. repeat
+takes its count when the control section is read, so it cannot take a
+count from a vector. linearize of a plot that holds measured scalars warns
+on each of them, so only the vectors needed are linearized. The plots made
+by linearize shift the numbering, so the .noise spectrum is no longer
+noise(2 icm + 1), and the bench steps back to it from the total plot with
+setplot previous.
 
 5. DAC array layout
 ===================
