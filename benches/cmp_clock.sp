@@ -44,6 +44,10 @@ XDUT  vdda 0 cmpclk inp inn outp outn comparator
 XLDP  loadp outp vddc 0 sg13g2_buf_1
 XLDN  loadn outn vddc 0 sg13g2_buf_1
 
+* The first operating point could leave the NOR SR latch half set, with both
+* outputs near 0.65 V, from which one transient did not recover.
+.nodeset v(outp)=1 v(outn)=0
+
 .control
 set num_threads=1
 save v(cmpclk) v(outp) v(outn) v(vdda) i(vdda)

@@ -4,6 +4,10 @@ cmp_noise comparator input noise estimate from .noise and charge injection
 * ----------------------------------------------------------------------------
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* Spacing of the injection runs that weigh each instant of the comparison
+.param weight_step=20p
+.csparam weight_step={weight_step}
+
 * ----------------------------------------------------------------------------
 * Supplies and clock
 * ----------------------------------------------------------------------------
@@ -83,7 +87,7 @@ let flow = 2e6 / 4096
 * input's response reaches 10 mV, which is still linear, and the balanced
 * run's own imbalance is subtracted from each reading.
 let grid     = 10e-12
-let hstep    = 20e-12
+let hstep    = weight_step
 let early    = 0.4e-9
 let dv       = 1e-6
 let level    = 10e-3

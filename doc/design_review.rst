@@ -34,7 +34,7 @@ set's end codes against the port table.
      - high
      - A NOR SR latch follows the StrongARM. CMPCLK high means evaluate,
        through one inverter inside the comparator.
-     - Bench cmp_offset prints reset_equal, the count of reset phases in
+     - Bench cmp_clock prints reset_equal, the count of reset phases in
        which OUTP equals OUTN, held to 0 by row cmp_reset_equal at every
        corner. Row convert_tt on the whole converter.
    * - DR-2
@@ -145,7 +145,7 @@ set's end codes against the port table.
      - A weak long-channel PMOS keeper on each latch node, gated by the
        buffered node of its own side, so that it turns on only after that
        side has switched. Not applied yet.
-     - Bench cmp_offset prints energy_pj. The comparator topology is on the
+     - Bench cmp_clock prints energy_pj. The comparator topology is on the
        pending list. The keeper was tried in design note 4.6: it raised
        energy and idle current, so it is not applied.
    * - R4-1
