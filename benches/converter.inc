@@ -43,16 +43,11 @@ Actrl_out [track cmpclk dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 
 + [track_a cmpclk_a dp9_a dp8_a dp7_a dp6_a dp5_a dp4_a dp3_a dp2_a dp1_a dp0_a dn9_a dn8_a dn7_a dn6_a dn5_a dn4_a dn3_a dn2_a dn1_a dn0_a
 +  dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid] to_pins
 
-* The logic answers 0.98765432 ns after its inputs, which reach it
-* 0.0971428 ns after the clock and the comparator cross half of VDDD, and its
-* outputs ramp in 0.1034567 ns. These delays lie off the 1 ps grid of the
-* logic's time and the 25 ps grid of the sources' corners, and no sum of
-* them is a whole number of picoseconds, so that no digital event can fall
-* within a rounding error of another event or of a source corner. With round
-* delays of 1 ns and 0.1 ns, runs stopped on 'timestep too small' at such
-* events, and a 1e-16 s change of the logic's delay alone ran one of them
-* through (design note 1.11). The clock and the comparator are delayed alike,
-* so the logic sees its inputs in the order of the pins.
-.model ctrl     d_cosim    simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_ctrl.vvp"] delay=0.98765432n
-.model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=0.0971428n fall_delay=0.0971428n
-.model to_pins  dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=0.1034567n t_fall=0.1034567n
+.model ctrl     d_cosim    simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_ctrl.vvp"]
+* The clock and the comparator reach the logic 0.1 ns after they cross half
+* of VDDD, both alike, so the order of the logic's inputs is that of the pins.
+* With the bridge's default of 1 ns, ngspice stopped on 'timestep too small'
+* in some runs as the logic's outputs switched 2 ns after a clock edge
+* (design note 1.9).
+.model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=0.1n fall_delay=0.1n
+.model to_pins  dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=0.1n t_fall=0.1n

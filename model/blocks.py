@@ -150,9 +150,10 @@ def expect(results, name, keys):
 # -----------------------------------------------------------------------------
 # Plain decks of benches/ filled through .param values
 # -----------------------------------------------------------------------------
-def bench_deck(run, path, title, values, header=None, definitions=""):
+def bench_deck(run, path, title, values, header=None, definitions="", control=None):
     """A deck of benches/ with the run's includes ahead of it and the given
-    .param values after its own, which they override."""
+    .param values after its own, which they override; control, if given,
+    stands for the deck's own .control section."""
     settings = "\n".join(f".param {name}={value}" for name, value in values.items())
     return run.preamble(title, header) + f"""
 {definitions}
@@ -161,7 +162,7 @@ def bench_deck(run, path, title, values, header=None, definitions=""):
 
 {settings}
 
-{control_section(path)}
+{control or control_section(path)}
 .end
 """
 
@@ -378,22 +379,24 @@ def offset_deck(run, common_modes=OFFSET_COMMON_MODES):
 # -----------------------------------------------------------------------------
 # Comparator noise, an estimate from .noise
 # -----------------------------------------------------------------------------
-# benches/cmp_noise.sp as it stands, which prints its noise at 0.4 V and 0 V.
-# It runs without mismatch, because its operating point needs a balanced
-# latch and a mismatch sample leaves the latch decided at equal inputs.
+# benches/cmp_noise.sp, which prints its noise at 0.4 V and 0 V. It runs
+# without mismatch, because its operating point needs a balanced latch and a
+# mismatch sample leaves the latch decided at equal inputs. Its injection
+# runs are spaced 40 ps apart in place of the bench's 20 ps, which halves the
+# run and moved the estimate by 0.5 % at tt (design note 6.5).
+NOISE_WEIGHT_STEP = "40p"
+
+
 def noise_deck(run):
-    control = control_section(ROOT / "benches/cmp_noise.sp")
+    path = ROOT / "benches/cmp_noise.sp"
+    control = control_section(path)
     control = control.replace('echo "noise_cm04_mv = $&noise04_mv"', 'echo "result noise_cm04_mv $&noise04_mv"')
     control = control.replace('echo "noise_cm0_mv = $&noise0_mv"', 'echo "result noise_cm0_mv $&noise0_mv"')
     control = control.replace('echo "op_failures = $&bad"', 'echo "result op_failures $&bad"')
     if control.count("echo \"result ") != 3:
         raise BlockError("benches/cmp_noise.sp no longer prints noise_cm04_mv, noise_cm0_mv and op_failures")
-    return run.preamble("model: comparator noise from .noise", run.nominal_header()) + f"""
-{deck_body(ROOT / "benches/cmp_noise.sp")}
-
-{control}
-.end
-"""
+    return bench_deck(run, path, "model: comparator noise from .noise", {"weight_step": NOISE_WEIGHT_STEP},
+                      header=run.nominal_header(), control=control)
 
 
 # -----------------------------------------------------------------------------
