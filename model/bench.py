@@ -38,7 +38,9 @@ def describe(parameters):
         f"* N (mV)  {mv(parameters.sampler_n)}  fit residual {1e3 * parameters.sampler_rms[1]:.4f} mV rms",
         f"* comparator common mode (V)   {' '.join(f'{cm:8.3f}' for cm in parameters.offset_cm)}",
         f"* comparator offset (mV)       {mv(parameters.offset)}",
-        f"* comparator noise from .noise, an estimate (mV rms)  {mv(parameters.noise_rms)} at 0 V and 0.4 V",
+        f"* comparator noise from .noise, an estimate (mV rms)  {mv(parameters.noise_rms)} at 0 V and 0.4 V"
+        if "comparator noise not run" not in parameters.notes else
+        "* comparator noise not run, because the agreement is taken without noise",
         f"* comparator's differential kick (mV)  {1e3 * parameters.kick_at_balance:.3f} with both sides alike,"
         f" {1e3 * parameters.kick_per_unit * blocks.KICK_UNITS:+.3f} more with the {blocks.KICK_UNITS} units"
         f" of P weights 1 to {blocks.KICK_WEIGHTS} pulled down",
@@ -79,7 +81,7 @@ def bench_model_agree(run):
     sys.path.insert(0, str(blocks.ROOT / "benches"))
     import adc_dc_post
 
-    decks = {"dc_set": blocks.dc_set_deck(run), **blocks.block_decks(run)}
+    decks = {"dc_set": blocks.dc_set_deck(run), **blocks.block_decks(run, noise=False)}
     results = blocks.run_decks(run.folder, decks, jobs=2)
     parameters = blocks.parameters_from(run, results)
     try:

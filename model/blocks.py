@@ -17,7 +17,7 @@ from search import JUMPS, UNITS, convert, ideal_steps
 ROOT = Path(__file__).resolve().parents[1]
 BOLTZMANN = 1.380649e-23
 PERIOD = 31.25e-9
-OFFSET_COMMON_MODES = (0.4, 0.3, 0.2, 0.1, 0.0)   # evenly spaced, highest first
+OFFSET_COMMON_MODES = (0.4, 0.2, 0.0)   # evenly spaced, highest first
 RESULT = re.compile(r"^result\s+(\w+)\s+(\S+)\s*$")
 
 
@@ -370,7 +370,7 @@ echo "result unit_f $&unit"
 # -----------------------------------------------------------------------------
 # Comparator offset against common mode
 # -----------------------------------------------------------------------------
-# benches/cmp_offset.sp at five common modes, from 0.4 V down to 0 V.
+# benches/cmp_offset.sp at three common modes, from 0.4 V down to 0 V.
 def offset_deck(run, common_modes=OFFSET_COMMON_MODES):
     values = {"cm_high": common_modes[0], "cm_low": common_modes[-1], "cm_points": len(common_modes)}
     return bench_deck(run, ROOT / "benches/cmp_offset.sp", "model: comparator offset against common mode", values)
@@ -447,19 +447,21 @@ class Parameters:
         return np.asarray(level, dtype=float) + error - coefficients[0] + pedestal - 0.4
 
 
-def block_decks(run):
-    """The block decks of one run, longest first: the sampler's 24 frames take
-    about as long as the other decks one after another, so two at a time
-    finish together."""
-    return {
-        "sampler": sampler_deck(run),
+def block_decks(run, noise=True):
+    """The block decks of one run, longest first, so that two at a time finish
+    together. The agreement with the transistors is taken without noise, so
+    model_agree leaves the noise deck out (noise=False)."""
+    decks = {"sampler": sampler_deck(run)}
+    if noise:
+        decks["noise"] = noise_deck(run)
+    decks.update({
+        "offset": offset_deck(run),
         "core_p": core_deck(run, "p"),
         "core_n": core_deck(run, "n"),
         "kick": kick_deck(run),
-        "offset": offset_deck(run),
-        "noise": noise_deck(run),
         "unit": unit_deck(run),
-    }
+    })
+    return decks
 
 
 def measure(run, jobs=2):
@@ -474,10 +476,15 @@ def parameters_from(run, results):
     offsets = expect(results["offset"], "offset", [f"vos{index}" for index in range(len(OFFSET_COMMON_MODES))])
     order = np.argsort(OFFSET_COMMON_MODES)
 
-    noise = results["noise"]
-    if expect(noise, "noise", ["op_failures"])[0] != 0:
-        raise BlockError("cmp_noise: the metastable operating point failed, so no noise estimate")
-    noise_mv = expect(noise, "noise", ["noise_cm0_mv", "noise_cm04_mv"])
+    notes = []
+    if "noise" in results:
+        noise = results["noise"]
+        if expect(noise, "noise", ["op_failures"])[0] != 0:
+            raise BlockError("cmp_noise: the metastable operating point failed, so no noise estimate")
+        noise_mv = expect(noise, "noise", ["noise_cm0_mv", "noise_cm04_mv"])
+    else:
+        noise_mv = np.zeros(2)
+        notes.append("comparator noise not run")
 
     unit_f = expect(results["unit"], "unit", ["unit_f"])[0]
     switched = (UNITS - 1) * unit_f
@@ -504,6 +511,7 @@ def parameters_from(run, results):
         unit_f=unit_f,
         kick_at_balance=kick_at_balance,
         kick_per_unit=kick_per_unit,
+        notes=notes,
     )
 
 
