@@ -19,13 +19,11 @@ adc_dc: descentsar converts the DC set at 2 MS/s
 * 'timestep too small' on three of five mismatch samples at tt, so the
 * configuration's gear stays (design note 1.6).
 *
-* The step is capped at 0.5 ns, half the logic's output delay of 1 ns.
-* d_cosim schedules the logic's answer at that delay less the part of the
-* step in which the input came, so a step as long as the delay can leave it
-* a few 1e-21 s later; one stop with a 1 ns cap fell exactly 1 ns after an
-* input. Other stops fell during a decision, and which inputs stopped moved
-* with every change of block, deck or option. The stress set of
-* `make stress` runs through with 0.5 ns (design note 1.11).
+* The step is capped at 1 ns. With 5 ns, some inputs stopped the run on
+* 'timestep too small' just after a clock edge, and which ones moved with
+* every change of block, deck or option. With 1 ns and with 0.5 ns such stops
+* remain, about one run in fifty of the stress set of `make stress`, most of
+* them during a comparator decision (design note 1.11).
 .options reltol=2e-3
 
 * ------------------------------
@@ -34,7 +32,7 @@ adc_dc: descentsar converts the DC set at 2 MS/s
 .control
 set num_threads=1
 save v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) Vvdda#branch Vvref#branch
-tran 0.5n $&tstop 0 0.5n uic
+tran 0.5n $&tstop 0 1n uic
 meas tran idda avg i(Vvdda) from=$&tpower to=$&tstop
 meas tran iref avg i(Vvref) from=$&tpower to=$&tstop
 let power_uw = -1e6 * (idda * vsupply + iref * vreference)

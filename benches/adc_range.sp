@@ -28,7 +28,7 @@ Vinn inn_source VSS PWL(0 0.4 734.375n 0.4 736.375n 0.8 1234.375n 0.8 1236.375n 
 .control
 set num_threads=1
 save v(inp_source) v(inn_source) v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
-tran 0.5n $&tstop 0 0.5n uic
+tran 0.5n $&tstop 0 1n uic
 linearize v(inp_source) v(inn_source) v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 set wr_singlescale
 set wr_vecnames
