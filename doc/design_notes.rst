@@ -362,6 +362,86 @@ holds only 6.8 fF of the plate's 15.1 fF to VSS, because an array drawn
 without it still couples 8.3 fF from the sheet's edge to the substrate,
 and every 1 um of ring pitch adds about 340 um2 to a side.
 
+1.11 Timestep too small on inputs outside the DC set
+----------------------------------------------------
+
+A review ran the adc_dc deck on 48 sets of nine levels other than the DC
+set's, 16 at each corner, with the 5 ns step limit of that time, and two
+runs stopped on 'timestep too small', each at the same time again on a
+rerun. The stress set in tests/cases/stress_levels.txt repeats that test
+(levels drawn evenly over the specified range of +-0.8 V with a fixed seed
+by tests/cases/stress_levels.py), and `make stress` runs the adc_dc deck on
+the levels of each run through `signoff sim`, four at a time, and prints the
+state, wall and CPU time and codes of every run and the count that stopped.
+
+With a 1 ns limit the review's 48 runs went through, and every converter
+deck takes it (adc_dc, adc_wake, adc_range, and model_agree's DC-set run
+through adc_dc's control section). It does not remove the stops. The stress
+set was run on several states of the design and settings, each 48 runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting and blocks
+     - Stopped
+     - CPU a run (median)
+   * - 1 ns, 7 um driver PMOS of note 4.9
+     - 1 (ss_cold_00 at 1.86229 us)
+     - 124 s
+   * - 1 ns, 3 um drivers, the switch of note 3.10 merged while it ran
+     - 1 (ff_hot_04 at 4.46992 us)
+     - 130 s
+   * - 1 ns, interface delays off every grid (below), 3 um drivers
+     - 2 (ss_cold_00 at 2.64252 us, ff_hot_00 at 1.67386 us)
+     - 131 s
+   * - the same with 7 um drivers
+     - 2 (ss_cold_12 at 4.61154 us, ff_hot_15)
+     - 129 s
+   * - 0.5 ns, 3 um drivers
+     - 1 (ss_cold_05 at 10.58 ns)
+     - 141 s
+   * - 0.5 ns, 7 um drivers, stopped after 33 runs
+     - 1 (ss_cold_00 at 1.17379 us)
+     - 144 s
+
+The three rows with 7 um and the 0.5 ns rows used the comparator of note
+4.10 and the switch of note 3.10; the first row used the blocks before
+them. At 0.5 ns, adc_dc at tt also stopped mismatch sample 4 of the DC set
+at 4.64258 us.
+
+Every stop repeated on a rerun, with the step cut to an eighth of the least
+step that the limit allows (1.25e-21 s at 1 ns, 6.25e-22 s at 0.5 ns) and
+no node named, so the last Newton attempt at that least step failed. Most
+fell 0.6 to 2.9 ns after a rising clock edge, while the comparator decides.
+One (ff_hot_04) fell exactly 1 ns after the logic saw its clock input,
+where d_cosim posts the logic's answer: d_cosim schedules it at its delay
+of 1 ns less the part of the step that followed the input, so a step as
+long as the delay leaves almost nothing, and moving the delay by 1e-16 s
+ran that run through. A 0.5 ns limit closes that path and still left a
+stop in power-up (ss_cold_05 at 10.58 ns, with the logic static). On a copy
+of that run, tying the comparator's input bridge to ground stopped at the
+same instant, while the 1 ns limit, reltol 1e-3, or replacing the logic
+and its bridges by sources each ran it through, as any change of the step
+sequence does. Delays off the 1 ps grid of the logic's time and the 25 ps
+grid of the sources' corners (a logic delay of 0.98765432 ns, input
+bridges of 0.0971428 ns and output ramps of 0.1034567 ns) ran the first
+two stopped runs through and stopped others, so the round delays stay.
+ngspice also sets trtol to 1 in a circuit with XSPICE devices; `set
+xtrtol=7` took a five-frame copy from 69.8 to 45.0 s but stopped the full
+DC set at 3.17 us.
+
+No setting tried brought the rate below about one run in 50, and no block,
+input or option was found that the stops follow, so their cause in the
+simulator's handling of the logic was not found. The decks keep the 1 ns
+limit, which costs about 9 % of the Newton iterations against 5 ns on a
+five-frame copy (45,348 against 42,413) and gave the same 17 DC-set codes
+at tt. The 7 um drivers stopped as often, so the 3 um drivers stay and the
+model keeps taking the kick from its kick deck (note 6.4). Before the CI run
+named in the README, every converter run of the sign-off was run alone at
+its corner and sample with `signoff sim` and went through, and the CI run
+repeats those decks exactly; a later change of any block or deck can move
+a stop into one of them.
+
 2. Conversion logic
 ===================
 

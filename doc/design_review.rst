@@ -15,8 +15,9 @@ comes from the review of the comparator as built, which leaves out the
 cross-coupled PMOS stage of the StrongARM (design note 4.1); that review
 worked its cases in ngspice on the comparator alone. R4-1 to R4-6 come from
 the review of the first transistor-level converter, whose cases were run in
-ngspice and in clones of the project. R5-1 comes from a reading of the DC
-set's end codes against the port table.
+ngspice and in clones of the project. R5-1 to R5-6 come from the review of
+the built specification, whose cases were read from the CI run of b4e5342
+and run in ngspice.
 
 .. list-table::
    :header-rows: 1
@@ -220,3 +221,65 @@ set's end codes against the port table.
      - Row input_range_vpp from adc_dc's end codes at every corner, with
        its three attempts in out_of_reach. Bench adc_range converts -0.8 V
        and +0.8 V (row over_range_codes, 0 at every corner).
+   * - R5-2
+     - The noise estimate of cmp_noise held by less than its method's
+       error. About 0.23 ns of T_int is the tail recharging, so the pair
+       integrates less than gm times T_int and read about 1.26 times low
+       in rms, while the latch NMOS carried 48 % of the .noise variance
+       although it is off while the pair integrates: the figure could lie
+       anywhere from 0.52 to 0.65 mV against 0.6 mV.
+     - medium
+     - cmp_noise weights each device's noise by the charge-injection
+       response of the comparison at each instant and adds the reset
+       switches' kT/C (design note 4.10). The weighted estimate was
+       0.605 mV at ff_hot on the old sizing, so the input pair became
+       eight 2.6 by 0.5 um devices a side.
+     - Row cmp_noise at every corner (CI_NOISE). The model takes the same
+       estimate (design note 6.5).
+   * - R5-3
+     - switch_track never raised PD during tracking. With VIN at 0.8 V at
+       ff_hot the boosted gate peaked at 2.04 V and XMCP saw 1.357 V
+       (1.077 VDDA).
+     - medium
+     - switch_track raises PD halfway through the tracking of frame 10.
+       It found PD lifting the bottom plate before hold had discharged
+       the gate (1.239, 1.336 and 1.160 VDDA at tt, ss_cold and ff_hot).
+       The bottom plate now follows pdlate, PD and delay3, so PD entry
+       runs a normal hold first (design note 3.10).
+     - Row switch_overstress, which covers the case (CI_STRESS). It stays
+       listed for the Miller overshoot of note 3.8 and for two windows of
+       PD within 0.45 ns of a TRACK edge that trial decks found (design
+       note 3.10).
+   * - R5-4
+     - flow/constraint.sdc gave DP and DN 6.25 ns of output delay, while
+       the core needs 6.45 ns of the half cycle to settle (core_settle at
+       ss_cold) and a guard.
+     - low
+     - Output delays from the analog timing with a 1 ns guard: DP and DN
+       7.45 ns before the rising edge (core_settle), TRACK 6.0 ns (the
+       5 ns at which switch_track reads the held sample) and CMPCLK 4.0 ns
+       before the falling edge (the 3 ns limit of cmp_delay), each with
+       its reason in a comment.
+     - Rows setup_slack and hold_slack of the flow (CI_SLACK).
+   * - R5-5
+     - The model's static transfer folds back (29 folds at tt and
+       ss_cold, 119 to 177 at ff_hot, each one code over at most
+       0.17 LSB of input), and the datasheet gave only DNL and INL.
+     - low
+     - model/records.py counts the folds and gives the largest drop and
+       the widest input of a fold, and the datasheet states them. The
+       7 um drivers that balance the kick, and so most folds, stopped as
+       many stress runs as the 3 um ones, so the folds remain (design
+       note 1.11).
+     - tests/test_records.py, `make model-records` (doc/model_records.rst).
+   * - R5-6
+     - `bash .ci/run` of b4e5342 took 167 core-minutes of CPU, about
+       84 minutes of a 2-core machine, and the model bench was its largest
+       share.
+     - medium
+     - The model's decks became plain decks in benches/ (sampler.sp,
+       core_hold.sp, the benches' own cmp_offset.sp and cmp_noise.sp) and
+       were cut as design note 6.5 gives, cmp_offset's clocked run moved to
+       cmp_clock at the nominal corners, core_settle and adc_wake got step
+       limits, and the flow runs once.
+     - README section 4 (CI_CPU).
