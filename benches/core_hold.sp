@@ -19,10 +19,8 @@ core_hold: sar_core in hold with its weights switched one at a time
 * ------------------------------
 * Supplies and pins
 * ------------------------------
-* The top plates float in hold from a zero start (design note 1.7). The
-* plates are read as differences between steps, which reltol 1e-3 moves by
-* at most 0.02 % of a step (design note 6.5).
-.options rshunt=1e12 reltol=1e-3
+* The top plates float in hold from a zero start (design note 1.7).
+.options rshunt=1e12
 Vss    VSS          0   0
 Vvdda  vdda_source  VSS pwl(0 0 {ramp} {vdd})
 Rvdda  vdda_source  VDDA 0.5

@@ -40,7 +40,13 @@ noise estimate is highest with fast devices and the hot end (0.566 mV at
 ff_wcs), within the 0.6 mV limit and above the 0.45 mV target. No crossing
 needed a mend, so no crossing row was added to the configuration.
 
-The table is typed out by doc/crossings_table.py from the logs of that run.
+The table is typed out by doc/crossings_table.py from the logs of that run,
+made on the blocks of commit 6c76ad8. The comparator's input pair (design
+note 4.10), the switch's power-down entry (note 3.10), the noise method and
+the step limits of core_settle and the converter decks have changed since,
+and the clocked figures that cmp_offset gave then (cmp_delay,
+cmp_reset_equal) now come from cmp_clock; the crossings were not run again
+on the present blocks.
 
 ==========================================  ====================  ====================  ==========  ========================
 Crossing                                    Bench                 Row                   Limit       Result

@@ -986,6 +986,12 @@ within 0.59 LSB of its straight line at every corner (CI run of 0f378f1;
 0.50 LSB on the shorter DC set in the CI run of dfb77ee). The model takes the
 kick from a block run of its own (note 6.4).
 
+A third try ran the 7 um drivers through the converter stress set of note
+1.11 with the 1 ns step limit, with the interface delays off every grid and
+with a 0.5 ns limit: they stopped one or two runs in 48 each time, as the
+3 um drivers did, so no converter run shows that they are safe and the
+3 um drivers stay.
+
 4.10 The noise estimate weighted over the comparison
 ----------------------------------------------------
 

@@ -381,12 +381,7 @@ def offset_deck(run, common_modes=OFFSET_COMMON_MODES):
 # -----------------------------------------------------------------------------
 # benches/cmp_noise.sp, which prints its noise at 0.4 V and 0 V. It runs
 # without mismatch, because its operating point needs a balanced latch and a
-# mismatch sample leaves the latch decided at equal inputs. Its injection
-# runs are spaced 40 ps apart in place of the bench's 20 ps, which halves the
-# run and moved the estimate by 0.5 % at tt (design note 6.5).
-NOISE_WEIGHT_STEP = "40p"
-
-
+# mismatch sample leaves the latch decided at equal inputs.
 def noise_deck(run):
     path = ROOT / "benches/cmp_noise.sp"
     control = control_section(path)
@@ -395,7 +390,7 @@ def noise_deck(run):
     control = control.replace('echo "op_failures = $&bad"', 'echo "result op_failures $&bad"')
     if control.count("echo \"result ") != 3:
         raise BlockError("benches/cmp_noise.sp no longer prints noise_cm04_mv, noise_cm0_mv and op_failures")
-    return bench_deck(run, path, "model: comparator noise from .noise", {"weight_step": NOISE_WEIGHT_STEP},
+    return bench_deck(run, path, "model: comparator noise from .noise", {},
                       header=run.nominal_header(), control=control)
 
 

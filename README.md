@@ -7,7 +7,9 @@ switching, and the conversion logic sums the 11 decisions with fixed weights
 into the 10-bit code, which corrects the decision errors that the redundancy
 covers. It runs from a 32 MHz clock and a 0.8 V reference on 1.14 to 1.26 V,
 from -40 to 85 C. Full scale is 1.6 Vpp differential at 0.4 V common mode
-(1 LSB = 1.5625 mV).
+(1 LSB = 1.5625 mV); the span that maps onto codes 0 to 1023 is about
+1.52 Vpp, and inputs beyond it give code 0 or 1023 (doc/datasheet.rst,
+section 4).
 
 ## 1. Block diagram
 
@@ -46,7 +48,9 @@ The comparator leaves out the cross-coupled PMOS stage of the StrongARM,
 because the full StrongARM drifted by 7 to 18 mV with common mode in three
 recorded sizings (doc/design_notes.rst, note 4.5). The sizes of the
 comparator come from the gm/ID and latch tables in sizing/gmid_lv.txt, which
-sizing/gmid.py makes from the kit models.
+sizing/gmid.py makes from the kit models, and its input pair of eight 2.6 by
+0.5 um devices a side from the noise estimate of note 4.10, which weights
+each device's noise by the time that it acts on the decision.
 
 ## 2. Results
 
@@ -167,8 +171,10 @@ also draws the DAC array into build/layout/cdac.gds. `make signoff` runs
 every bench at every corner, `make flow` takes sar_ctrl through the
 OpenROAD flow into build/flow (about 3 minutes on two threads),
 `make -j3 crossings` runs the block benches at
-the crossings of doc/crossings.rst, and `bash .ci/run` does all of it from
-a clean clone as CI does.
+the crossings of doc/crossings.rst, `make stress` runs the converter stress
+set of section 4 (about 25 minutes on four cores), and `bash .ci/run` does
+all of it but the crossings and the stress set from a clean clone as CI
+does.
 
 ## 4. Benchmark
 
