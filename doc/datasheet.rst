@@ -88,15 +88,15 @@ unit wiring to the bottom plates, switched     125.1 fF     extraction
 top-plate sheet to substrate, wiring to VREF   8.6 fF       extraction without the ring
 dummy ring at 4.0 um pitch, to VSS             6.8 fF       extraction, 15.1 fF with the sheet
 sampling switch in hold, junction and overlap  4.5 fF       top_load (4.8 fF at 0 V)
-comparator input in reset                      34.0 fF      top_load (32.9 fF at 0 V)
+comparator input in reset                      33.1 fF      top_load (32.5 fF at 0 V)
 route to the comparator, 150 um of Metal3      20 fF        estimate in sar_core
-load that never switches, Cp                   73.9 fF      last five rows
+load that never switches, Cp                   73.0 fF      last five rows
 =============================================  ===========  ==================================
 
 With Cs of 1235 fF this gives alpha of 0.944, and the model's DAC steps on
-sar_core give 0.9447. At ss_cold and ff_hot the switch takes 4.5 fF and the
-comparator 33.7 and 33.9 fF. The comparator's pair is the largest part,
-and its size is set by the noise row (design note 4.8).
+sar_core give 0.9455. At ss_cold and ff_hot the switch takes 4.5 fF and the
+comparator 32.7 and 32.9 fF. The comparator's pair is the largest part,
+and its size is set by the noise row (design notes 4.8 and 4.10).
 
 The search balances the input only within 2 alpha VREF, so codes 0 to 1023
 span less than the specified 1.6 Vpp, and the span cannot reach it with
@@ -109,14 +109,15 @@ up to the ends of the specified range, gives code 0 or 1023: -0.8 V and
 =========  =================  =============  ==========================
 Corner     Codes at +-0.75 V  Span           Input for codes 0 to 1023
 =========  =================  =============  ==========================
-tt         7 and 1016         1.522 Vpp      -0.761 to +0.761 V
+tt         6 and 1017         1.519 Vpp      -0.760 to +0.760 V
 ss_cold    9 and 1014         1.528 Vpp      -0.764 to +0.764 V
 ff_hot     3 and 1020         1.510 Vpp      -0.755 to +0.755 V
 =========  =================  =============  ==========================
 
-The span comes from adc_dc and the end codes at +-0.8 V from adc_range,
-each run at the three corners with `signoff sim signoff/descentsar.toml
-BENCH --corner C --samples 0` on commit 7898366. Three attempts to widen it
+The span comes from adc_dc and the end codes at +-0.8 V from adc_range, in
+the CI run of section 5, and the loads of the switch and the comparator
+from top_load run at each corner with `signoff sim signoff/descentsar.toml
+top_load --corner C` on the same blocks. Three attempts to widen the span
 by raising alpha are recorded in doc/attempts/input_range_vpp_1.rst to
 _3.rst (design note 1.10).
 
@@ -128,57 +129,64 @@ charged from VDDA in every frame, so no stability or start-up run applies.
 =============================
 
 The table below gives the figures of the sign-off part of the clean-clone
-CI run of commit dfb77ee (2026-12-25, `signoff run
-signoff/descentsar.toml -j 8` inside `bash .ci/run`) unless a row names
-another run. Corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs
-passives) and ff_hot (1.26 V, 85 C, bcs passives). Mismatch figures are
-the worst of fixed seeds. "Extracted" means the drawn cdac from its
-extraction (capacitance only) with the schematics of the other blocks.
+CI run of commit 4235dae (2026-12-25, `signoff run signoff/descentsar.toml
+-j 8` inside `bash .ci/run`) unless a row names another run. Corners are tt
+(1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs passives) and ff_hot (1.26 V,
+85 C, bcs passives). Mismatch figures are the worst of fixed seeds.
+"Extracted" means the drawn cdac from its extraction (capacitance only)
+with the schematics of the other blocks.
 
 ================================  ==============  ===========================  ===========================
 Parameter                         Value           Corner and seed              Source
 ================================  ==============  ===========================  ===========================
-SNDR, -1 dBFS at 0.98 MHz         57.71 dB        tt                           model on extracted array
-SNDR, worst                       56.22 dB        ff_hot, sample 9 of 10       model on extracted array
-SFDR                              72.90 dB        tt (69.80 ff_hot)            model on extracted array
-SFDR, worst                       65.70 dB        ff_hot, sample 8 of 10       model on extracted array
-ENOB, (SNDR - 1.76) / 6.02        9.29 bit        tt (9.05 worst)              model on extracted array
-DC set, largest code deviation    0.50 LSB        every corner                 transistors, extracted
-DC set, with mismatch             0.67 LSB        tt, samples 1, 2, 4 of 5     transistors, extracted
-DNL, static                       -0.21 LSB       ff_hot (-0.20 tt)            model, noise off
-INL, static                       -0.37 LSB       ff_hot (-0.31 tt)            model, noise off
-Offset, untrimmed                 0 LSB           every corner (0 to 1 seeds)  transistors, extracted
-Gain error, untrimmed             5.10 %          tt (4.69 to 5.94 %)          transistors, extracted
-Input span onto codes 0 to 1023   1.522 Vpp       tt (1.510 ff_hot)            transistors, extracted
+SNDR, -1 dBFS at 0.98 MHz         58.18 dB        tt                           model on extracted array
+SNDR, worst                       56.99 dB        ff_hot, sample 10 of 10      model on extracted array
+SFDR                              72.47 dB        tt (71.07 ff_hot)            model on extracted array
+ENOB, (SNDR - 1.76) / 6.02        9.37 bit        tt (9.17 worst)              model on extracted array
+DC set, largest code deviation    0.58 LSB        tt (0.50 ff_hot)             transistors, extracted
+DC set, with mismatch             0.93 LSB        tt, samples 2 and 5 of 5     transistors, extracted
+DNL, static                       -0.21 LSB       ff_hot (-0.19 tt)            model, noise off
+INL, static                       +0.37 LSB       ff_hot (+0.32 tt)            model, noise off
+Folds of the transfer, static     29, one code    every corner, each over at   model, noise off
+                                                  most 0.17 LSB of input
+Offset, untrimmed                 0 LSB           every corner (0 to -0.5      transistors, extracted
+                                                  LSB over seeds)
+Gain error, untrimmed             5.31 %          tt (4.69 to 5.94 %)          transistors, extracted
+Input span onto codes 0 to 1023   1.519 Vpp       tt (1.510 ff_hot)            transistors, extracted
 Codes at -0.8 V and +0.8 V        0 and 1023      every corner, section 4      transistors, extracted
-Analog power, VDDA and VREF       18.6 uW         tt (24.4 uW ff_hot)          transistors, extracted
+Analog power, VDDA and VREF       18.8 uW         tt (23.5 uW ff_hot)          transistors, extracted
 Logic power                       197 uW          fast corner, default          OpenROAD flow
                                                   activity
-Figure of merit (Walden)          14.8 fJ/step    tt, analog power only        model and transistors
-Power-down current                308 nA          ff_hot                       transistors, extracted
+Figure of merit (Walden)          14.2 fJ/step    tt, analog power only        model and transistors
+Power-down current                309 nA          ff_hot                       transistors, extracted
 Wake time to a good code          594 ns          every corner                 transistors, extracted
-Offset drift, 0.4 V to 0 V CM     0.825 mV        ff_hot, sample 1 of 20       schematic
-Comparator noise, estimate        0.567 mV rms    ff_hot (0.370 ss_cold)       schematic, .noise
-Comparator decision time          2.81 ns         ss_cold at 85 C              schematic
+Offset drift, 0.4 V to 0 V CM     0.888 mV        ff_hot, sample 1 of 20       schematic
+Comparator noise, estimate        0.471 mV rms    ff_hot (0.325 ss_cold)       schematic, weighted .noise
+Comparator decision time          2.33 ns         ss_cold at 85 C              schematic
 Largest DAC jump settling         4.25 ns         ss_cold                      extracted
-Switch overstress                 1.083 VDDA      ff_hot                       schematic, above 1 VDDA
+Every jump of the core settled    6.56 ns         ss_cold                      extracted
+Switch overstress                 1.085 VDDA      ff_hot                       schematic, above 1 VDDA
 Area of one drawn DAC side        6902 um2        drawn                        layout
-Setup and hold slack, 32 MHz      7.99, 0.116 ns  slow and fast, 5 % derate    OpenROAD flow
+Setup and hold slack, 32 MHz      6.81, 0.111 ns  slow and fast, 5 % derate    OpenROAD flow
 ================================  ==============  ===========================  ===========================
 
 The figure of merit divides the analog power at tt by 2^ENOB times the
 sample rate. DNL and INL are those of the model's static transfer (noise
-off) from a ramp of 1024 points an LSB, endpoint method (doc/model_records.rst,
-`make model-records` on the run folders of the same run). The model agrees
-with the transistors on the DC set within 1 LSB at every corner. It takes
-the comparator's kick from a block run of its own: the kick lifts a top
-plate less when more of its bottom plates are pulled to VSS, so near full
-scale it adds 3.4 mV at tt to the comparator's input (2.7 mV at ff_hot,
-3.8 mV at ss_cold; design notes 4.9 and 6.4).
+off) from a ramp of 1024 points an LSB, endpoint method
+(doc/model_records.rst, `make model-records` on the run folders of the same
+run). The static transfer is not strictly monotonic: at each corner the
+code falls back by one code at 29 places of the ramp, each over at most
+0.17 LSB of input (0.16 at tt, 0.15 at ss_cold, 0.17 at ff_hot), and no
+code is missing. The model agrees with the transistors on the DC set within
+1 LSB at every corner. It takes the comparator's kick from a block run of
+its own: the kick lifts a top plate less when more of its bottom plates are
+pulled to VSS, so near full scale it adds 2.7 mV at tt to the comparator's
+input (2.7 mV at ss_cold, 2.4 mV at ff_hot; design notes 4.9 and 6.4).
 switch_overstress is out of reach after three recorded attempts (design
-note 3.8). The input span and the codes at -0.8 V and +0.8 V come from the
-runs named in section 4, and the span is out of reach of the specified
-1.6 Vpp after three recorded attempts (design note 1.10).
+note 3.8); raising PD during tracking, which the bench includes, is mended
+(design note 3.10). The input span and the codes at -0.8 V and +0.8 V come
+from the runs named in section 4, and the span is out of reach of the
+specified 1.6 Vpp after three recorded attempts (design note 1.10).
 
 6. Layout
 =========

@@ -1383,3 +1383,15 @@ search (12.5 uV), 0.6875 mV worst against 0.675 mV. core_settle took
 176 s because the 0.02 ns print step capped its steps: with a 0.1 ns cap it
 takes 56 s at ss_cold and gives 6.38 ns against 6.45 ns, and no jump
 moved by more than 0.1 ns at tt.
+
+Two of these cuts did not last. In the CI run of 4bf8560 the DAC-step decks
+at reltol 1e-3 stopped 15 of the 30 mismatch samples of the model on
+'timestep too small' (trouble with node vdda, at about 313 ns), and the
+noise deck at 40 ps voided its estimate at ss_cold, because the weight had
+not fallen within its grid. The DAC-step decks went back to the
+configuration's reltol of 1e-4 and the noise deck to the bench's 20 ps,
+and all 33 model runs then went through at their corners (`signoff sim
+signoff/descentsar.toml model --corner C --samples 10`). In the CI run of
+4235dae the decks of one model run took 129 to 199 s of wall time between
+them, with eight jobs sharing the machine, and the whole CI run took 141
+core-minutes against the 167 of b4e5342 (README, section 4).

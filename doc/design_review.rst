@@ -234,7 +234,8 @@ and run in ngspice.
        switches' kT/C (design note 4.10). The weighted estimate was
        0.605 mV at ff_hot on the old sizing, so the input pair became
        eight 2.6 by 0.5 um devices a side.
-     - Row cmp_noise at every corner (CI_NOISE). The model takes the same
+     - Row cmp_noise at every corner: 0.471 mV at ff_hot, 0.407 mV at tt
+       and 0.325 mV at ss_cold in the CI run of 4235dae. The model takes the same
        estimate (design note 6.5).
    * - R5-3
      - switch_track never raised PD during tracking. With VIN at 0.8 V at
@@ -246,7 +247,8 @@ and run in ngspice.
        the gate (1.239, 1.336 and 1.160 VDDA at tt, ss_cold and ff_hot).
        The bottom plate now follows pdlate, PD and delay3, so PD entry
        runs a normal hold first (design note 3.10).
-     - Row switch_overstress, which covers the case (CI_STRESS). It stays
+     - Row switch_overstress, which covers the case: 1.085 VDDA at ff_hot,
+       1.076 at tt and 1.074 at ss_cold in the CI run of 4235dae. It stays
        listed for the Miller overshoot of note 3.8 and for two windows of
        PD within 0.45 ns of a TRACK edge that trial decks found (design
        note 3.10).
@@ -260,7 +262,9 @@ and run in ngspice.
        5 ns at which switch_track reads the held sample) and CMPCLK 4.0 ns
        before the falling edge (the 3 ns limit of cmp_delay), each with
        its reason in a comment.
-     - Rows setup_slack and hold_slack of the flow (CI_SLACK).
+     - Rows setup_slack and hold_slack of the flow: 6.81 ns at the slow
+       corner (output dp[3]) and 0.111 ns at the fast corner in the CI run
+       of 4235dae, against 7.99 and 0.116 ns before.
    * - R5-5
      - The model's static transfer folds back (29 folds at tt and
        ss_cold, 119 to 177 at ff_hot, each one code over at most
@@ -282,4 +286,5 @@ and run in ngspice.
        were cut as design note 6.5 gives, cmp_offset's clocked run moved to
        cmp_clock at the nominal corners, core_settle and adc_wake got step
        limits, and the flow runs once.
-     - README section 4 (CI_CPU).
+     - README section 4: the CI run of 4235dae took 141 core-minutes,
+       still over the 110 of the aim, in 19.9 minutes on 8 cores.
