@@ -1349,9 +1349,10 @@ through .param values (model/blocks.py, bench_deck):
   with each DAC line raised at a given time. It prints both plates before
   every clock edge and the kick after it, so one deck serves all three
   runs. At reltol 1e-3 the steps moved by at most 40 uV (0.02 %) and the
-  kick of the 506 units by 3 % (-3.554 against -3.445 mV at tt). The kick
-  run now stops after its first evaluation, since the next two gave the
-  same value within 1 uV. The three runs take 8.9, 8.5 and 6.3 s.
+  kick of the 506 units by 3 % (-3.554 against -3.445 mV at tt), and the
+  three runs took 8.9, 8.5 and 6.3 s, but that tolerance did not last (see
+  below). The kick run now stops after its first evaluation, since the next
+  two gave the same value within 1 uV.
 - The offset deck is benches/cmp_offset.sp itself. Its search reads the
   latch 7 ns after the clock edge, not 15 ns, and starts each common mode
   after the first from the offset before it, with eight halving steps over
@@ -1360,10 +1361,10 @@ through .param values (model/blocks.py, bench_deck):
   three (0.4, 0.2 and 0 V) and interpolates between them.
 - The comparator noise bench of note 4.10 weights each instant of the
   comparison by charge-injection runs, about 23 s a run against 2 s for the
-  old estimate. The model runs it with its injection runs 40 ps apart in
-  place of 20 ps, which moved the estimate by 0.5 % at tt (0.4047 against
-  0.4069 mV at 0 V) in about half the time, and model_agree, which judges
-  the agreement with the noise off, leaves it out.
+  old estimate. Injection runs 40 ps apart in place of 20 ps moved the
+  estimate by 0.5 % at tt (0.4047 against 0.4069 mV at 0 V) in about half
+  the time, but did not last either (see below). model_agree, which judges
+  the agreement with the noise off, leaves the noise deck out.
 
 One model run at tt then took 53 s of CPU in place of 123 s
 (`signoff sim signoff/descentsar.toml model --corner tt`), with SNDR 57.64
