@@ -403,10 +403,13 @@ set was run on several states of the design and settings, each 48 runs:
    * - 0.5 ns, 7 um drivers, stopped after 33 runs
      - 1 (ss_cold_00 at 1.17379 us)
      - 144 s
+   * - 1 ns, 3 um drivers, the blocks of 4235dae
+     - 1 (ss_cold_06 at 642.537 ns)
+     - 138 s
 
-The three rows with 7 um and the 0.5 ns rows used the comparator of note
-4.10 and the switch of note 3.10; the first row used the blocks before
-them. At 0.5 ns, adc_dc at tt also stopped mismatch sample 4 of the DC set
+The rows with 7 um, the 0.5 ns rows and the last row used the comparator
+of note 4.10 and the switch of note 3.10; the first row used the blocks
+before them. The last row ran eight runs at a time, the others four. At 0.5 ns, adc_dc at tt also stopped mismatch sample 4 of the DC set
 at 4.64258 us.
 
 Every stop repeated on a rerun, with the step cut to an eighth of the least

@@ -217,7 +217,7 @@ named in design note 1.11:
 | Setting (step limit, interface delays, driver PMOS) | Stopped of 48 | CPU a run, median |
 |---|---|---|
 | 1 ns, round, 7 um | 1 | 124 s |
-| 1 ns, round, 3 um | STRESS_FINAL | STRESS_FINAL_CPU |
+| 1 ns, round, 3 um (the blocks of 4235dae; eight runs at a time) | 1 | 138 s |
 | 1 ns, off every grid, 3 um | 2 | 131 s |
 | 1 ns, off every grid, 7 um | 2 | 129 s |
 | 0.5 ns, round, 3 um | 1 | 141 s |
