@@ -210,9 +210,9 @@ five-frame converter deck).
 `make stress` runs the adc_dc deck on the 48 nine-frame runs of
 tests/cases/stress_levels.txt, 16 at each corner at seeded levels over
 +-0.8 V, and prints the state and the wall and CPU time of each run and the
-count that stopped on 'timestep too small'. Each set below took about
-25 minutes, eight runs at a time (two sets side by side), on the blocks
-named in design note 1.11:
+count that stopped on 'timestep too small'. Each set below took 20 to
+40 minutes with eight runs sharing the machine, on the blocks named in
+design note 1.11:
 
 | Setting (step limit, interface delays, driver PMOS) | Stopped of 48 | CPU a run, median |
 |---|---|---|
@@ -223,8 +223,8 @@ named in design note 1.11:
 | 0.5 ns, round, 3 um | 1 | 141 s |
 | 0.5 ns, round, 7 um (stopped after 33 runs) | 1 of 33 | 144 s |
 
-No setting tried stops no run, so the count is not 0; the decks keep the
-1 ns limit with the round delays, which costs about 9 % of the Newton
+No setting tried ran all 48 runs through, so the count is not 0. The
+decks keep the 1 ns limit with the round delays, which costs about 9 % of the Newton
 iterations against the 5 ns of before, and every converter run of the CI run
 above was run alone beforehand and went through (design note 1.11).
 
