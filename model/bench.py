@@ -39,7 +39,7 @@ def describe(parameters):
         f"* comparator common mode (V)   {' '.join(f'{cm:8.3f}' for cm in parameters.offset_cm)}",
         f"* comparator offset (mV)       {mv(parameters.offset)}",
         f"* comparator noise from .noise, an estimate (mV rms)  {mv(parameters.noise_rms)} at 0 V and 0.4 V"
-        if "comparator noise not run" not in parameters.notes else
+        if blocks.NOISE_NOT_RUN not in parameters.notes else
         "* comparator noise not run, because the agreement is taken without noise",
         f"* comparator's differential kick (mV)  {1e3 * parameters.kick_at_balance:.3f} with both sides alike,"
         f" {1e3 * parameters.kick_per_unit * blocks.KICK_UNITS:+.3f} more with the {blocks.KICK_UNITS} units"

@@ -19,6 +19,7 @@ BOLTZMANN = 1.380649e-23
 PERIOD = 31.25e-9
 OFFSET_COMMON_MODES = (0.4, 0.2, 0.0)   # evenly spaced, highest first
 RESULT = re.compile(r"^result\s+(\w+)\s+(\S+)\s*$")
+NOISE_NOT_RUN = "comparator noise not run"
 
 
 class BlockError(Exception):
@@ -479,7 +480,7 @@ def parameters_from(run, results):
         noise_mv = expect(noise, "noise", ["noise_cm0_mv", "noise_cm04_mv"])
     else:
         noise_mv = np.zeros(2)
-        notes.append("comparator noise not run")
+        notes.append(NOISE_NOT_RUN)
 
     unit_f = expect(results["unit"], "unit", ["unit_f"])[0]
     switched = (UNITS - 1) * unit_f
