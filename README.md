@@ -194,9 +194,10 @@ took the time below. The run of b4e5342 is the one before this work.
 |---|---|---|---|
 | b4e5342 | 9940 + 88 s (167 core-minutes) | 24.6 min | SIGNOFF OPEN |
 | 4235dae | 8398 + 61 s (141 core-minutes) | 19.9 min (signoff of descentsar 18.8 min) | SIGNOFF OPEN; cdac SIGNOFF PASS |
+| b6d864f (a refactor of the model's bench after 4235dae; same figures) | 7972 + 57 s (134 core-minutes) | 18.9 min | SIGNOFF OPEN; cdac SIGNOFF PASS |
 
 The aim of 110 core-minutes, which would fit CI's 120 minutes on a 2-core
-machine, is missed by 31 core-minutes. Of the CPU, the eleven runs of the
+machine, is missed by 24 to 31 core-minutes in these two runs. Of the CPU, the eleven runs of the
 DC set (adc_dc at three corners and five seeds, and model_agree at three
 corners) take about 270 s each, and the 36 runs of the model about 100 s
 each, of which the comparator noise deck of note 4.10 takes about a
