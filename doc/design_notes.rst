@@ -832,6 +832,14 @@ Gear integration stopped with 'timestep too small' at a clock edge until the
 step was capped at 50 ps. The first operating point leaves the NOR latch
 halfway (20 uA through it), so the bench takes leakage from a transient.
 
+From that halfway start, with both outputs near 0.65 V, one transient did not
+recover: trial 7 of note 4.10 stopped cmp_offset at ff_hot on seed 18 with
+'timestep too small' at 0.29 ns. benches/cmp_offset.sp and
+benches/cmp_clock.sp now start the latch decided (.nodeset of 1 V on outp
+and 0 V on outn, since 4bf41c2), and every cmp_offset and cmp_clock run of
+the CI run of 4235dae went through. The 2.5 um pair of trial 7 was not run
+again with the nodeset.
+
 4.5 The full StrongARM still drifts with the equal buffers
 ----------------------------------------------------------
 
