@@ -134,8 +134,8 @@ clean:
 # -----------------------------------------------------------------------------
 # Converter stress set, run outside CI
 # -----------------------------------------------------------------------------
-# 48 nine-frame runs of the adc_dc deck at the seeded levels of
-# tests/cases/stress_levels.txt, 16 at each corner, STRESS_JOBS at a time.
+# 96 nine-frame runs of the adc_dc deck at the seeded levels of
+# tests/cases/stress_levels.txt, 32 at each corner, STRESS_JOBS at a time.
 # Prints each run's state and time and the count of runs that stopped.
 STRESS_JOBS ?= 4
 

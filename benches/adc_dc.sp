@@ -21,16 +21,29 @@ adc_dc: descentsar converts the DC set at 2 MS/s
 *
 * The step is capped at 1 ns. With 5 ns, some inputs stopped the run on
 * 'timestep too small' just after a clock edge, and which ones moved with
-* every change of block, deck or option. With 1 ns and with 0.5 ns such stops
-* remain, about one run in fifty of the stress set of `make stress`, most of
-* them during a comparator decision (design note 1.11).
-.options reltol=2e-3
+* every change of block, deck or option. Such stops remain, about two runs in
+* a hundred of the stress set of `make stress` under every setting tried,
+* most of them while the comparator decides (design note 1.11).
+*
+* ngspice cuts trtol from 7 to 1 when XSPICE devices are present, which makes
+* the steps of the analog part seven times finer than its truncation test
+* asks. xtrtol=7 gives the configuration's trtol back. The truncation test
+* takes a node's charge as accurate to reltol times the larger of its charge
+* and chgtol, and the default chgtol of 1e-14 C is more than a latch node of
+* the comparator holds. With trtol 7 alone, two of the three DC-set runs
+* stopped, one just after the tail cut-off latch flipped within one step.
+* chgtol=1e-15 C keeps such nodes under the test, and the three ran through.
+* Together the two settings take about a fifth off a DC-set run and gave the
+* same codes at each corner but at 0 V, the mid-scale transition, where 511
+* and 512 traded places.
+.options reltol=2e-3 chgtol=1e-15
 
 * ------------------------------
 * Run and figures
 * ------------------------------
 .control
 set num_threads=1
+set xtrtol=7
 save v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) Vvdda#branch Vvref#branch
 tran 0.5n $&tstop 0 1n uic
 meas tran idda avg i(Vvdda) from=$&tpower to=$&tstop

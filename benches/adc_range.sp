@@ -19,14 +19,15 @@ Vinn inn_source VSS PWL(0 0.4 734.375n 0.4 736.375n 0.8 1234.375n 0.8 1236.375n 
 
 .include converter.inc
 
-.options reltol=2e-3
+.options reltol=2e-3 chgtol=1e-15
 
 * ------------------------------
 * Run and figures
 * ------------------------------
-* The step limit of adc_dc (design note 1.11).
+* The step limit, charge tolerance and trtol of adc_dc (design note 1.11).
 .control
 set num_threads=1
+set xtrtol=7
 save v(inp_source) v(inn_source) v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 tran 0.5n $&tstop 0 1n uic
 linearize v(inp_source) v(inn_source) v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)

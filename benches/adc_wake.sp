@@ -13,9 +13,9 @@ adc_wake: descentsar leaves power-down and converts
 .param tstop={release + 125n + frames*500n + 20n}
 .csparam tstop={tstop} tquiet={release-10n}
 
-* The run is timed as adc_dc is, with the same tolerance and the same 1 ns
-* step limit (design notes 1.6 and 1.11).
-.options reltol=2e-3
+* The run is timed as adc_dc is, with the same tolerance, charge tolerance,
+* trtol and 1 ns step limit (design notes 1.6 and 1.11).
+.options reltol=2e-3 chgtol=1e-15
 
 * constant input, 0.3 V differential
 Vinp inp_source VSS 0.55
@@ -28,6 +28,7 @@ Vinn inn_source VSS 0.25
 * ------------------------------
 .control
 set num_threads=1
+set xtrtol=7
 save v(pd_pin) v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) Vvdda#branch Vvref#branch
 tran 0.5n $&tstop 0 1n uic
 

@@ -11,9 +11,13 @@ cmp_noise comparator input noise estimate from .noise and charge injection
 * ----------------------------------------------------------------------------
 * Supplies and clock
 * ----------------------------------------------------------------------------
+* Every run starts from the reset operating point, so the clock edge comes
+* 0.6 ns in, which leaves room for the first injection 0.4 ns ahead of it.
+* An edge at 2 ns gave the same figures to 1 uV in 30 % more time (design
+* note 6.5).
 VDDA  vdda  0 {vdd}
 VDDC  vddc  0 {vdd}
-VCK   ckraw 0 pulse(0 {vdd} 2n 100p 100p 15.5n 31.25n)
+VCK   ckraw 0 pulse(0 {vdd} 0.6n 100p 100p 15.5n 31.25n)
 RCK   ckraw ckin 200
 XCKB  cmpclk ckin vddc 0 sg13g2_buf_2
 CCKW  cmpclk 0 5f
@@ -111,7 +115,7 @@ repeat 2
 * from one latch device in reset. This balanced run is also the trajectory
 * that the injection runs perturb, and it gives the noise density of every
 * device along it.
-  alter @vck[pulse] = [ 0 0 2n 100p 100p 15.5n 31.25n ]
+  alter @vck[pulse] = [ 0 0 0.6n 100p 100p 15.5n 31.25n ]
   op
   set run = $curplot
   let vsup = v(vdda)
@@ -121,7 +125,7 @@ repeat 2
   let vtn  = {$run}.vtn
   let half = vsup / 2
   destroy $run
-  alter @vck[pulse] = [ 0 $&vsup 2n 100p 100p 15.5n 31.25n ]
+  alter @vck[pulse] = [ 0 $&vsup 0.6n 100p 100p 15.5n 31.25n ]
   tran 10p 8n 0 20p
   set run = $curplot
   let common = (v(xdut.sp) + v(xdut.sn)) / 2

@@ -19,11 +19,11 @@ def test_committed_set_is_the_generated_one():
     assert [(name, corner, levels) for name, corner, levels in runs] == stress_levels.stress_set()
 
 
-def test_set_has_sixteen_nine_frame_runs_a_corner_within_range():
+def test_set_has_thirty_two_nine_frame_runs_a_corner_within_range():
     runs = stress.read_runs()
-    assert len(runs) == 48
+    assert len(runs) == 96
     for corner in ("tt", "ss_cold", "ff_hot"):
-        assert sum(run[1] == corner for run in runs) == 16
+        assert sum(run[1] == corner for run in runs) == 32
     levels = [level for run in runs for level in run[2]]
     assert all(len(run[2]) == 9 for run in runs)
     assert min(levels) >= -0.8 and max(levels) <= 0.8
