@@ -16,6 +16,19 @@ core_hold: sar_core in hold with its weights switched one at a time
 .csparam period={period} cycles={cycles} clk_half={vdd/2}
 .csparam tstop={cycles*period + 1n}
 
+* Charge tolerance of the truncation test, ngspice's default. Most of the
+* run's time goes into the comparator's decisions, whose latch nodes hold
+* less charge than this floor. The model's DAC-step runs take 1e-13 C, which
+* halved their time at tt and moved no step by more than 3 uV; its kick run
+* keeps the default, since 1e-13 C moved the kick of 506 units by 11 %
+* (design note 6.5).
+.param charge_tol=1e-14
+.csparam charge_tol={charge_tol}
+
+* Every cycle evaluates unless the run says otherwise (see Vclk below).
+.param evaluations=1000 last_cycle=0
+.csparam evaluations={evaluations} last_cycle={last_cycle}
+
 * ------------------------------
 * Supplies and pins
 * ------------------------------
@@ -30,10 +43,13 @@ Vpd    pd_source    VSS pwl(0 0 {ramp} {vddd} 20n {vddd} 20.1n 0)
 Rpd    pd_source    pd_pin 50
 
 * TRACK from cycle 2 to the falling edge of cycle 5, then CMPCLK evaluates
-* in the first half of every cycle from cycle 6 on, as in a frame.
+* in the first half of each cycle from cycle 6 on, as in a frame, for
+* `evaluations` cycles, and once more in cycle `last_cycle` when that is
+* given (0: none).
 Vtrack track_source VSS pwl(0 0 62.5n 0 62.6n {vddd} 171.875n {vddd} 171.975n 0)
 Rtrack track_source track_pin 50
-Vclk   clk_source   VSS pulse(0 {vddd} 187.5n 0.1n 0.1n 15.525n 31.25n)
+Vclk   clk_first    VSS pulse(0 {vddd} 187.5n 0.1n 0.1n 15.525n 31.25n {evaluations})
+Vclk2  clk_source   clk_first pulse(0 {last_cycle > 0 ? vddd : 0} {max(last_cycle, 1)*period} 0.1n 0.1n 15.525n 31.25n 1)
 Rclk   clk_source   clk_pin 50
 
 Vdp1   dp1_source   VSS pwl(0 0 {tdp1} 0 {tdp1 + 0.1n} {vddd})
@@ -93,11 +109,12 @@ Xcore VDDA VREF VSS VINP VINN track_pin pd_pin clk_pin
 * For each rising clock edge from cycle 6 on: both top plates 0.3 ns before
 * it (vpN, vnN for the edge of cycle 6 + N), and the comparator's kick, the
 * mean of TOPP's rise less TOPN's over the first 0.5 ns after CMPCLK passes
-* half of VDDA (kickN). The kick peaks about 0.2 ns into the evaluation and
+* half of VDDA (kickN, for the edges that evaluate). The kick peaks about 0.2 ns into the evaluation and
 * the drivers take most of it back by 0.5 ns, where the latch starts to
 * regenerate (design note 6.4).
 .control
 set num_threads=1
+option chgtol=$&charge_tol
 save v(xcore.topp) v(xcore.topn) v(xcore.clk_a)
 tran 0.1n $&tstop 0 1n uic
 let n = 0
@@ -109,7 +126,8 @@ while 6 + n le cycles
   meas tran plate_n find v(xcore.topn) at=$&before
   echo "result vp$&n $&plate_p"
   echo "result vn$&n $&plate_n"
-  if edge + 0.7n le tstop
+  let clocked = (n lt evaluations) or (6 + n eq last_cycle)
+  if edge + 0.7n le tstop and clocked
     meas tran start when v(xcore.clk_a)=$&clk_half rise=1 from=$&after
     let end = start + 0.5n
     meas tran mean_p avg v(xcore.topp) from=$&start to=$&end

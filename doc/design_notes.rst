@@ -373,6 +373,8 @@ rerun. The stress set in tests/cases/stress_levels.txt repeats that test
 by tests/cases/stress_levels.py), and `make stress` runs the adc_dc deck on
 the levels of each run through `signoff sim`, four at a time, and prints the
 state, wall and CPU time and codes of every run and the count that stopped.
+The set now holds 96 runs: the 48 of the first trials, and 48 more from the
+next seed, so that a rate of one stop in 50 would show with a fair chance.
 
 With a 1 ns limit the review's 48 runs went through, and every converter
 deck takes it (adc_dc, adc_wake, adc_range, and model_agree's DC-set run
@@ -406,10 +408,14 @@ set was run on several states of the design and settings, each 48 runs:
    * - 1 ns, 3 um drivers, the blocks of 4235dae
      - 1 (ss_cold_06 at 642.537 ns)
      - 138 s
+   * - 1 ns, xtrtol 7 and chgtol 1e-15 (below), 3 um drivers, 96 runs
+     - 2 (ff_hot_13 at 2.11131 us, ff_hot_22 at 2.58011 us)
+     - 126 s
 
-The rows with 7 um, the 0.5 ns rows and the last row used the comparator
-of note 4.10 and the switch of note 3.10; the first row used the blocks
-before them. The last row ran eight runs at a time, the others four. At 0.5 ns, adc_dc at tt also stopped mismatch sample 4 of the DC set
+The rows with 7 um, the 0.5 ns rows and the last two rows used the
+comparator of note 4.10 and the switch of note 3.10; the first row used the
+blocks before them. The last two rows ran eight runs at a time, the others
+four. At 0.5 ns, adc_dc at tt also stopped mismatch sample 4 of the DC set
 at 4.64258 us.
 
 Every stop repeated on a rerun, with the step cut to an eighth of the least
@@ -433,10 +439,80 @@ ngspice also sets trtol to 1 in a circuit with XSPICE devices; `set
 xtrtol=7` took a five-frame copy from 69.8 to 45.0 s but stopped the full
 DC set at 3.17 us.
 
+The trtol was tried again on the whole DC set at each corner, copies of the
+runs of a CI run of 71c8740, three at a time or more (CPU of the tt run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Stopped of the three
+     - CPU at tt
+     - Codes against the deck's own
+   * - trtol 1 (the deck before)
+     - 0
+     - 281 s
+     - (reference)
+   * - xtrtol 7
+     - 2 (ff_hot at 986.3 ns, ss_cold at 8.11167 us)
+     - 175 s
+     - tt: 8 of 18 codes moved by one
+   * - xtrtol 3
+     - 1 (ss_cold at 4.61115 us)
+     - 226 s
+     - tt: the warm-up frame moved by one
+   * - xtrtol 2
+     - 0
+     - 273 s
+     - only codes at 0 V moved by one
+   * - chgtol 1e-16, trtol 1
+     - 0
+     - 621 s
+     - only codes at 0 V moved by one (ff_hot)
+   * - xtrtol 7, chgtol 1e-16
+     - 0
+     - 359 s
+     - only codes at 0 V moved by one
+   * - xtrtol 7, chgtol 3e-16
+     - 0
+     - 267 s
+     - only codes at 0 V moved by one
+   * - xtrtol 7, chgtol 1e-15
+     - 0
+     - 233 s
+     - only codes at 0 V moved by one
+
+Codes at 0 V are those of the warm-up frame and frame 9, on the mid-scale
+transition, where 511 and 512 trade places with any change of the steps.
+Every setting without a stop gave the same max_dev_lsb as the deck's own at
+each corner.
+
+In the stopped xtrtol 7 run at ff_hot, the tail cut-off latch of the
+comparator had flipped within one accepted step (a node from 0.07 to
+1.14 V in 0.11 ns). The truncation test weighs a node's charge error against
+reltol times the larger of its charge and chgtol, and the default chgtol of
+1e-14 C is more than those nodes hold, so nothing shortened that step. With
+chgtol at 1e-15 C, xtrtol 7 ran all three runs through in about a fifth
+less time than trtol 1, and the converter decks now take that setting. It
+did not end the stops, though: the 96 runs of the stress set stopped twice,
+the rate of every setting before, and 4 of the 417 codes that both sets of
+the first 48 runs gave moved by one. In the stop of ff_hot_13 the steps
+before it were 40 to 110 ps and the latch nodes were only starting to part
+(26 mV), so these stops do not come from a flip within one step.
+
+Three more probes on that run: pivtol 1e-20 and pivrel 1e-6 stopped at the
+same instant, so the step sequence was unchanged and no pivot threshold is
+involved; KLU in place of Sparse ran it through, but with a step sequence
+that parted from Sparse's within the first nanosecond. A deck that reruns
+itself with another step limit after a stop is no remedy either: a second
+`tran` in the same ngspice process, after `destroy` or after `reset`, finds
+the co-simulated logic with no ports (d_cosim warned of 0 of 3 inputs), so
+the logic cannot be started again in one run.
+
 No setting tried brought the rate below about one run in 50, and no block,
 input or option was found that the stops follow, so their cause in the
 simulator's handling of the logic was not found. The decks keep the 1 ns
-limit, which costs about 9 % of the Newton iterations against 5 ns on a
+limit with xtrtol 7 and chgtol 1e-15. The limit alone costs about 9 % of the Newton iterations against 5 ns on a
 five-frame copy (45,348 against 42,413) and gave the same 17 DC-set codes
 at tt. The 7 um drivers stopped as often, so the 3 um drivers stay and the
 model keeps taking the kick from its kick deck (note 6.4). Before the CI run

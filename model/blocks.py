@@ -2,6 +2,9 @@
 # blocks.py   block runs that set the model's parameters
 # =============================================================================
 
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
@@ -20,6 +23,10 @@ PERIOD = 31.25e-9
 OFFSET_COMMON_MODES = (0.4, 0.2, 0.0)   # evenly spaced, highest first
 RESULT = re.compile(r"^result\s+(\w+)\s+(\S+)\s*$")
 NOISE_NOT_RUN = "comparator noise not run"
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+# Results of decks that went through, under a hash of the deck with the
+# contents of its includes (see deck_key).
+DECK_RESULTS = ROOT / "build/model/deck_results"
 
 
 class BlockError(Exception):
@@ -59,11 +66,18 @@ class Run:
         return run
 
     def nominal_header(self):
-        """The run's header with the mismatch sections of the kit's libraries swapped for plain ones."""
+        """The run's header with the mismatch sections of the kit's libraries
+        swapped for plain ones. Without them the seed draws nothing, so it is
+        set to 1 and the title comment dropped: every sample of a corner then
+        writes the same header, and runs its nominal decks from the same text."""
         lines = []
         for line in self.header.read_text().splitlines():
+            if line.startswith("*"):
+                continue
             if line.lower().startswith(".lib") and line.endswith("_mismatch"):
                 line = line.removesuffix("_mismatch")
+            if line.lower().startswith(".option"):
+                line = re.sub(r"\bseed=\S+", "seed=1", line)
             lines.append(line)
         path = self.folder / "header_nominal.spice"
         path.write_text("\n".join(lines) + "\n")
@@ -113,8 +127,48 @@ def sar_core_definition():
 # -----------------------------------------------------------------------------
 # Running ngspice
 # -----------------------------------------------------------------------------
+def deck_key(text):
+    """A hash of the deck's text with each included file replaced by a hash of
+    its contents, so that a deck that includes identical files from another
+    run's folder has the same key."""
+    digest = hashlib.sha256()
+    for line in text.splitlines():
+        match = INCLUDE.match(line.strip())
+        if match and Path(match.group(1)).is_file():
+            line = ".include sha256:" + hashlib.sha256(Path(match.group(1)).read_bytes()).hexdigest()
+        digest.update(line.encode() + b"\n")
+    return digest.hexdigest()
+
+
 def run_deck(folder, name, text):
-    """Runs one deck and returns its 'result NAME VALUE' lines as a dict."""
+    """Runs one deck and returns its 'result NAME VALUE' lines as a dict.
+
+    ngspice gives the same results for the same deck, and signoff runs the
+    model once for each corner and sample: the nominal decks (the noise deck
+    at every sample of a corner, and every deck of model_agree against the
+    nominal run of the model) come out the same many times over. So the
+    results of a deck that went through are kept under its key, and a run
+    with the same key, here or in another bench's folder, takes them and says
+    where they came from. A lock on the key makes a second run wait for the
+    first. A deck that fails is not kept, so every run that has it fails."""
+    DECK_RESULTS.mkdir(parents=True, exist_ok=True)
+    key = deck_key(text)
+    kept = DECK_RESULTS / f"{key}.json"
+    with open(DECK_RESULTS / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if kept.is_file():
+            record = json.loads(kept.read_text())
+            (folder / f"{name}.sp").write_text(text)
+            (folder / f"{name}.log").write_text(f"results of the same deck, run as {record['log']}\n"
+                                                 + "".join(f"result {k} {v!r}\n" for k, v in record["results"].items()))
+            return record["results"]
+        results = run_deck_once(folder, name, text)
+        kept.write_text(json.dumps({"log": str(folder / f"{name}.log"), "results": results}))
+        return results
+
+
+def run_deck_once(folder, name, text):
+    """Runs one deck in ngspice and returns its 'result NAME VALUE' lines."""
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
@@ -198,12 +252,25 @@ def search_path(first_side):
     return ["p" if high else "n" for high in decisions[:-1, 0]]
 
 
-def hold_deck(run, title, raised, vinp, vinn, cycles):
+def hold_deck(run, title, raised, vinp, vinn, cycles, charge_tol=None, evaluations=None, last_cycle=None):
     """benches/core_hold.sp with each DAC line of raised ({"dp3": time, ...})
-    rising at its time, run to the rising clock edge of cycle `cycles`."""
+    rising at its time, run to the rising clock edge of cycle `cycles`, with
+    the deck's charge tolerance and clock unless others are given."""
     values = {"vinp": f"{vinp:.6g}", "vinn": f"{vinn:.6g}", "cycles": cycles}
+    if charge_tol is not None:
+        values["charge_tol"] = f"{charge_tol:g}"
+    if evaluations is not None:
+        values["evaluations"] = evaluations
+    if last_cycle is not None:
+        values["last_cycle"] = last_cycle
     values.update({f"t{name}": f"{edge * 1e9:.4f}n" for name, edge in raised.items()})
     return bench_deck(run, CORE_HOLD, title, values, definitions=sar_core_definition())
+
+
+# The plates that the steps come from are large nodes, and a charge
+# tolerance of 1e-13 C in place of 1e-14 C moved no step by more than 3 uV
+# and the kick at balance by 1 % at tt, in half the time (design note 6.5).
+CORE_CHARGE_TOL = 1e-13
 
 
 def core_deck(run, first_side):
@@ -211,7 +278,7 @@ def core_deck(run, first_side):
     path = search_path(first_side)
     raised = {f"d{path[k]}{k + 1}": (FIRST_EDGE + 1.5 + k) * PERIOD for k in range(weights)}
     return hold_deck(run, f"model: DAC steps of sar_core in hold, pattern {first_side}", raised, 0.4, 0.4,
-                     FIRST_EDGE + 1 + weights)
+                     FIRST_EDGE + 1 + weights, charge_tol=CORE_CHARGE_TOL)
 
 
 def steps_from_patterns(results_p, results_n):
@@ -255,13 +322,20 @@ def steps_from_patterns(results_p, results_n):
 # there.
 KICK_LEVEL = 0.75
 KICK_WEIGHTS = 7
+# The comparator evaluates in cycle 6, which settles the held plates, and
+# then only in the cycle whose kick is read. The six decisions between them
+# took most of the run's time; leaving them out moved that kick by 3.5 % at
+# tt (-2.754 against -2.661 mV) and the nominal SNDR by 0.07 dB (design
+# note 6.5).
+KICK_EVALUATIONS = 1
 KICK_UNITS = sum(JUMPS[:KICK_WEIGHTS])
 
 
 def kick_deck(run):
     raised = {f"dp{k + 1}": (FIRST_EDGE + 0.5 + k) * PERIOD for k in range(KICK_WEIGHTS)}
     return hold_deck(run, "model: the comparator's kick with the P side pulled down", raised,
-                     0.4 + KICK_LEVEL / 2, 0.4 - KICK_LEVEL / 2, FIRST_EDGE + KICK_WEIGHTS)
+                     0.4 + KICK_LEVEL / 2, 0.4 - KICK_LEVEL / 2, FIRST_EDGE + KICK_WEIGHTS,
+                     evaluations=KICK_EVALUATIONS, last_cycle=FIRST_EDGE + KICK_WEIGHTS)
 
 
 def kick_from(results_p, results_n, results_kick):

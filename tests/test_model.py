@@ -200,6 +200,50 @@ def test_unknown_subcircuit_fails(tmp_path):
         blocks.run_deck(tmp_path, "broken", deck)
 
 
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_same_deck_is_run_once(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "DECK_RESULTS", tmp_path / "kept")
+    first, second = tmp_path / "first", tmp_path / "second"
+    first.mkdir()
+    second.mkdir()
+    for folder in (first, second):
+        (folder / "load.spice").write_text("R2 a 0 3k\n")
+    deck = ("model: divider\nR1 b a 1k\nV1 b 0 dc 1\n.include {folder}/load.spice\n"
+            ".control\nset num_threads=1\nop\necho result va $&v(a)\n.endc\n.end\n")
+    once = blocks.run_deck(first, "divider", deck.format(folder=first))
+    again = blocks.run_deck(second, "divider", deck.format(folder=second))
+    assert once == again and abs(once["va"] - 0.75) < 1e-9
+    assert "results of the same deck, run as" in (second / "divider.log").read_text()
+    # another load is another deck
+    (second / "load.spice").write_text("R2 a 0 1k\n")
+    other = blocks.run_deck(second, "divider", deck.format(folder=second))
+    assert abs(other["va"] - 0.5) < 1e-9
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_failed_deck_is_not_kept(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "DECK_RESULTS", tmp_path / "kept")
+    deck = "model: broken deck\nX1 a 0 nosuchcell\nV1 a 0 dc 1\n.control\nset num_threads=1\nop\n.endc\n.end\n"
+    for _ in range(2):
+        with pytest.raises(blocks.BlockError):
+            blocks.run_deck(tmp_path, "broken", deck)
+    assert not list((tmp_path / "kept").glob("*.json"))
+
+
+def test_nominal_header_is_the_same_for_every_sample(tmp_path):
+    headers = []
+    for sample in (1, 2):
+        folder = tmp_path / f"s{sample}"
+        folder.mkdir()
+        header = folder / "header.spice"
+        header.write_text(f"* tt sample {sample}\n.lib /kit/cornerMOSlv.lib mos_tt_mismatch\n"
+                          f".option seed={sample} reltol=1e-4 method=gear\n.temp 27\n")
+        run = blocks.Run(folder=folder, header=header, netlist=header, temp=27, vref=0.8, vddd=1.2)
+        headers.append(run.nominal_header().read_text())
+    assert headers[0] == headers[1]
+    assert "mos_tt\n" in headers[0] and "seed=1 reltol=1e-4" in headers[0]
+
+
 # ----------------------------------------------------------------------------
 # Sampler fit
 # ----------------------------------------------------------------------------

@@ -178,7 +178,8 @@ every bench at every corner, `make flow` takes sar_ctrl through the
 OpenROAD flow into build/flow (about 3 minutes on two threads),
 `make -j3 crossings` runs the block benches at
 the crossings of doc/crossings.rst, `make stress` runs the converter stress
-set of section 4 (about 25 minutes on four cores), and `bash .ci/run` does
+set of section 4 (about 30 minutes with `make stress STRESS_JOBS=8` on eight
+cores, about an hour at the default four), and `bash .ci/run` does
 all of it but the crossings and the stress set from a clean clone as CI
 does.
 
@@ -208,26 +209,32 @@ five-frame converter deck).
 
 ### 4.2 Converter stress set
 
-`make stress` runs the adc_dc deck on the 48 nine-frame runs of
-tests/cases/stress_levels.txt, 16 at each corner at seeded levels over
+`make stress` runs the adc_dc deck on the 96 nine-frame runs of
+tests/cases/stress_levels.txt, 32 at each corner at seeded levels over
 +-0.8 V, and prints the state and the wall and CPU time of each run and the
-count that stopped on 'timestep too small'. Each set below took 20 to
-40 minutes with eight runs sharing the machine, on the blocks named in
-design note 1.11:
+count that stopped on 'timestep too small'. The first six sets below are
+the first 48 runs alone; each set took 20 to 40 minutes with four or eight
+runs sharing the machine, on the blocks named in design note 1.11:
 
-| Setting (step limit, interface delays, driver PMOS) | Stopped of 48 | CPU a run, median |
+| Setting (step limit, interface delays, driver PMOS, tolerances) | Stopped | CPU a run, median |
 |---|---|---|
-| 1 ns, round, 7 um | 1 | 124 s |
-| 1 ns, round, 3 um (the blocks of 4235dae; eight runs at a time) | 1 | 138 s |
-| 1 ns, off every grid, 3 um | 2 | 131 s |
-| 1 ns, off every grid, 7 um | 2 | 129 s |
-| 0.5 ns, round, 3 um | 1 | 141 s |
+| 1 ns, round, 7 um | 1 of 48 | 124 s |
+| 1 ns, round, 3 um (the blocks of 4235dae; eight runs at a time) | 1 of 48 | 138 s |
+| 1 ns, off every grid, 3 um | 2 of 48 | 131 s |
+| 1 ns, off every grid, 7 um | 2 of 48 | 129 s |
+| 0.5 ns, round, 3 um | 1 of 48 | 141 s |
 | 0.5 ns, round, 7 um (stopped after 33 runs) | 1 of 33 | 144 s |
+| 1 ns, round, 3 um, xtrtol 7 and chgtol 1e-15 (3a73dda; eight runs at a time) | 2 of 96 (ff_hot_13, ff_hot_22) | 126 s |
 
-No setting tried ran all 48 runs through, so the count is not 0. The
-decks keep the 1 ns limit with the round delays, which costs about 9 % of the Newton
-iterations against the 5 ns of before, and every converter run of the CI run
-above was run alone beforehand and went through (design note 1.11).
+No setting tried ran every run through, so the count is not 0: the rate
+stays at about two runs in a hundred. The decks keep the 1 ns limit with the
+round delays, and take xtrtol 7 with chgtol 1e-15, which cut the CPU of a
+run by about a tenth on the stress set and a fifth on a DC-set run, with
+the same max_dev_lsb at each corner (design note 1.11). 4 of the 417 codes
+that the first 48 runs gave under both of the last two settings moved by
+one. A run that stops fails its bench, so a change of any block or deck can
+still stop a run of the sign-off; every converter run of the CI run of
+section 4.1 went through.
 
 ### 4.3 One DC-set run
 
