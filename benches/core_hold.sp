@@ -27,6 +27,7 @@ core_hold: sar_core in hold with its weights switched one at a time
 
 * Every cycle evaluates unless the run says otherwise (see Vclk below).
 .param evaluations=1000 last_cycle=0
+.param vdda_decap=0
 .csparam evaluations={evaluations} last_cycle={last_cycle}
 
 * ------------------------------
@@ -37,6 +38,8 @@ core_hold: sar_core in hold with its weights switched one at a time
 Vss    VSS          0   0
 Vvdda  vdda_source  VSS pwl(0 0 {ramp} {vdd})
 Rvdda  vdda_source  VDDA 0.5
+* Decoupling at the VDDA pin, none by default, as in the converter decks.
+Cvdda  VDDA         VSS {vdda_decap}
 Vvref  vref_source  VSS pwl(0 0 {ramp} {vref})
 Rvref  vref_source  VREF 10
 Vpd    pd_source    VSS pwl(0 0 {ramp} {vddd} 20n {vddd} 20.1n 0)

@@ -1483,3 +1483,62 @@ signoff/descentsar.toml model --corner C --samples 10`). In the CI run of
 4235dae the decks of one model run took 129 to 199 s of wall time between
 them, with eight jobs sharing the machine, and the whole CI run took 141
 core-minutes against the 167 of b4e5342 (README, section 4).
+
+A second round of cuts followed, each measured on copies of the decks of
+one model run (tt sample 1 of a CI run of 71c8740; ngspice's user time,
+with other runs sharing the machine) and then in `signoff sim
+signoff/descentsar.toml model --corner tt`:
+
+- A decision of the comparator costs about 1.3 s of a hold deck, and most
+  of its steps fall on the latch nodes, which hold less charge than the
+  floor of the truncation test (chgtol, 1e-14 C by default). A floor of
+  1e-13 C took each DAC-step run from 21 to 11.6 s and moved no step by
+  more than 2.8 uV (0.2 % of the smallest) and the kick at balance by 1 %.
+  In the model run at tt the largest step moved by 41 uV of 310 mV, and
+  SNDR and SFDR stayed at 58.184 and 72.470 dB, so core_hold.sp takes the
+  floor as a parameter and the DAC-step runs set it to 1e-13 C. The same
+  floor moved the kick of the 506 units by 11 % and the sampler's held
+  values by up to 67 uV, so the kick and sampler decks keep the default;
+  1e-15 C moved those by 1 % and 8 uV against the default, and 3e-14 C by
+  5 % and 14 uV. In the CI run of 52323b2 two of the 66 DAC-step runs then
+  stopped on 'timestep too small' with trouble at node vdda (tt sample 4 at
+  7.1 ns in the supply ramp, ss_cold sample 8 at 251 ns, just after a clock
+  edge), a node that only the pins' 0.5 ohm source holds. 100 pF from
+  VDDA to VSS ran both through (as did a floor of 3e-14 C, at 13 s a run),
+  and moved no step by more than 1 uV in the model run at tt (SNDR 58.122
+  against 58.118 dB, SFDR 72.424 against 72.450 dB), so the DAC-step runs
+  add it through a parameter of core_hold.sp, which is 0 for the kick run
+  and by default, as in the converter decks.
+- The kick deck clocks the comparator in cycle 6 and in the cycle whose
+  kick it reads, not in the six cycles between. That took it from about 15
+  to about 6 s and moved the kick by 3.5 % (-2.754 against -2.661 mV at
+  tt), the nominal SNDR at tt by 0.07 dB (58.118 dB) and the SFDR by
+  0.02 dB (72.450 dB). The DAC-step decks keep every evaluation: without
+  them the plates moved by up to 0.7 mV and the steps by up to 30 uV.
+- The noise deck clocks the comparator 0.6 ns into each run, not 2 ns, and
+  gave the same figures to 1 uV in 17.3 in place of 22.6 s. Injection runs
+  with a 40 ps step limit in place of 20 ps read 0.568 against 0.407 mV,
+  and starting the injections 0.1 ns rather than 0.4 ns ahead of the edge
+  lost part of the reset kT/C (0.103 against 0.106 mV at 0.4 V), so
+  neither was taken.
+- The noise deck runs without mismatch, so its text was the same in the
+  eleven runs of a corner, and model_agree's decks are those of the
+  model's nominal run of the same corner. model/blocks.py now keeps the
+  results of each deck that goes through under a hash of its text and of
+  the files that it includes, and a run of the same text takes them, with
+  a log that names the run that made them; a lock on the hash makes the
+  second run wait for the first, and a deck that fails is not kept.
+  Comment lines of the included files do not count, since signoff names
+  the bench in the first line of each run's netlist. The
+  nominal header sets the seed to 1, which draws nothing without the
+  mismatch sections, and drops its title comment, so that every sample of
+  a corner writes the same header. In `signoff sim
+  signoff/descentsar.toml model --corner tt --samples 2` the nominal run
+  and sample 2 took the noise results of sample 1.
+- Not taken: KLU in place of Sparse (26.3 against 24.1 s on a DAC-step
+  deck), the first evaluation alone in the DAC-step decks (above), a
+  clock edge at 0.6 ns in cmp_offset (7 % less time), and a floor of
+  1e-13 C with reltol 1e-3 in the DAC-step decks (20.5 s, no faster than
+  the floor alone).
+
+CIRUN_PLACEHOLDER

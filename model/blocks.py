@@ -129,13 +129,16 @@ def sar_core_definition():
 # -----------------------------------------------------------------------------
 def deck_key(text):
     """A hash of the deck's text with each included file replaced by a hash of
-    its contents, so that a deck that includes identical files from another
-    run's folder has the same key."""
+    its contents without comment lines, so that a deck that includes the same
+    netlist from another run's folder, under another bench's title comment,
+    has the same key."""
     digest = hashlib.sha256()
     for line in text.splitlines():
         match = INCLUDE.match(line.strip())
         if match and Path(match.group(1)).is_file():
-            line = ".include sha256:" + hashlib.sha256(Path(match.group(1)).read_bytes()).hexdigest()
+            text_lines = Path(match.group(1)).read_text(errors="replace").splitlines()
+            body = "\n".join(line for line in text_lines if not line.lstrip().startswith("*"))
+            line = ".include sha256:" + hashlib.sha256(body.encode()).hexdigest()
         digest.update(line.encode() + b"\n")
     return digest.hexdigest()
 
@@ -252,7 +255,8 @@ def search_path(first_side):
     return ["p" if high else "n" for high in decisions[:-1, 0]]
 
 
-def hold_deck(run, title, raised, vinp, vinn, cycles, charge_tol=None, evaluations=None, last_cycle=None):
+def hold_deck(run, title, raised, vinp, vinn, cycles, charge_tol=None, evaluations=None, last_cycle=None,
+              vdda_decap=None):
     """benches/core_hold.sp with each DAC line of raised ({"dp3": time, ...})
     rising at its time, run to the rising clock edge of cycle `cycles`, with
     the deck's charge tolerance and clock unless others are given."""
@@ -263,14 +267,20 @@ def hold_deck(run, title, raised, vinp, vinn, cycles, charge_tol=None, evaluatio
         values["evaluations"] = evaluations
     if last_cycle is not None:
         values["last_cycle"] = last_cycle
+    if vdda_decap is not None:
+        values["vdda_decap"] = f"{vdda_decap:g}"
     values.update({f"t{name}": f"{edge * 1e9:.4f}n" for name, edge in raised.items()})
     return bench_deck(run, CORE_HOLD, title, values, definitions=sar_core_definition())
 
 
 # The plates that the steps come from are large nodes, and a charge
 # tolerance of 1e-13 C in place of 1e-14 C moved no step by more than 3 uV
-# and the kick at balance by 1 % at tt, in half the time (design note 6.5).
+# and the kick at balance by 1 % at tt, in half the time. With it, two of 66
+# DAC-step runs of a CI run stopped on 'timestep too small' with trouble at
+# node vdda, which nothing but the pins' 0.5 ohm source holds; 100 pF of
+# decoupling there ran both through (design note 6.5).
 CORE_CHARGE_TOL = 1e-13
+CORE_VDDA_DECAP = 100e-12
 
 
 def core_deck(run, first_side):
@@ -278,7 +288,7 @@ def core_deck(run, first_side):
     path = search_path(first_side)
     raised = {f"d{path[k]}{k + 1}": (FIRST_EDGE + 1.5 + k) * PERIOD for k in range(weights)}
     return hold_deck(run, f"model: DAC steps of sar_core in hold, pattern {first_side}", raised, 0.4, 0.4,
-                     FIRST_EDGE + 1 + weights, charge_tol=CORE_CHARGE_TOL)
+                     FIRST_EDGE + 1 + weights, charge_tol=CORE_CHARGE_TOL, vdda_decap=CORE_VDDA_DECAP)
 
 
 def steps_from_patterns(results_p, results_n):

@@ -207,7 +207,7 @@ def test_same_deck_is_run_once(tmp_path, monkeypatch):
     first.mkdir()
     second.mkdir()
     for folder in (first, second):
-        (folder / "load.spice").write_text("R2 a 0 3k\n")
+        (folder / "load.spice").write_text(f"* the load of {folder.name}\nR2 a 0 3k\n")
     deck = ("model: divider\nR1 b a 1k\nV1 b 0 dc 1\n.include {folder}/load.spice\n"
             ".control\nset num_threads=1\nop\necho result va $&v(a)\n.endc\n.end\n")
     once = blocks.run_deck(first, "divider", deck.format(folder=first))
