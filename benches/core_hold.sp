@@ -27,7 +27,7 @@ core_hold: sar_core in hold with its weights switched one at a time
 
 * Every cycle evaluates unless the run says otherwise (see Vclk below).
 .param evaluations=1000 last_cycle=0
-.param vdda_decap=0
+.param vdda_r=0.5 vdda_decap=0
 .csparam evaluations={evaluations} last_cycle={last_cycle}
 
 * ------------------------------
@@ -37,8 +37,9 @@ core_hold: sar_core in hold with its weights switched one at a time
 .options rshunt=1e12
 Vss    VSS          0   0
 Vvdda  vdda_source  VSS pwl(0 0 {ramp} {vdd})
-Rvdda  vdda_source  VDDA 0.5
-* Decoupling at the VDDA pin, none by default, as in the converter decks.
+* The pins' 0.5 ohm source and no decoupling by default, as in the converter
+* decks; the model's DAC-step runs set both (model/blocks.py).
+Rvdda  vdda_source  VDDA {vdda_r}
 Cvdda  VDDA         VSS {vdda_decap}
 Vvref  vref_source  VSS pwl(0 0 {ramp} {vref})
 Rvref  vref_source  VREF 10

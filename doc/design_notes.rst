@@ -1503,12 +1503,17 @@ signoff/descentsar.toml model --corner tt`:
   5 % and 14 uV. In the CI run of 52323b2 two of the 66 DAC-step runs then
   stopped on 'timestep too small' with trouble at node vdda (tt sample 4 at
   7.1 ns in the supply ramp, ss_cold sample 8 at 251 ns, just after a clock
-  edge), a node that only the pins' 0.5 ohm source holds. 100 pF from
-  VDDA to VSS ran both through (as did a floor of 3e-14 C, at 13 s a run),
-  and moved no step by more than 1 uV in the model run at tt (SNDR 58.122
-  against 58.118 dB, SFDR 72.424 against 72.450 dB), so the DAC-step runs
-  add it through a parameter of core_hold.sp, which is 0 for the kick run
-  and by default, as in the converter decks.
+  edge). VDDA reaches the core through the pins' 0.5 ohm source, and
+  100 pF from VDDA to VSS ran those two through, but in the CI run of
+  7457fd7 ss_cold sample 3 stopped the same way at 469 ns. On copies of the
+  66 DAC-step decks of that run, a floor of 3e-14 C with the 100 pF stopped
+  two (tt sample 2, both at 6.9 ns) at 13.9 s a run, while 1e-13 C with the
+  100 pF and a 1 mohm source stopped none, at 11.0 s a run. The DAC-step
+  runs take that supply through parameters of core_hold.sp, which keeps the
+  0.5 ohm source without decoupling for the kick run and by default, as in
+  the converter decks. In the model run at tt the supply moved no step by
+  more than 2 uV (SNDR 58.122 against 58.118 dB, SFDR 72.424 against
+  72.450 dB).
 - The kick deck clocks the comparator in cycle 6 and in the cycle whose
   kick it reads, not in the six cycles between. That took it from about 15
   to about 6 s and moved the kick by 3.5 % (-2.754 against -2.661 mV at

@@ -256,7 +256,7 @@ def search_path(first_side):
 
 
 def hold_deck(run, title, raised, vinp, vinn, cycles, charge_tol=None, evaluations=None, last_cycle=None,
-              vdda_decap=None):
+              vdda_r=None, vdda_decap=None):
     """benches/core_hold.sp with each DAC line of raised ({"dp3": time, ...})
     rising at its time, run to the rising clock edge of cycle `cycles`, with
     the deck's charge tolerance and clock unless others are given."""
@@ -267,6 +267,8 @@ def hold_deck(run, title, raised, vinp, vinn, cycles, charge_tol=None, evaluatio
         values["evaluations"] = evaluations
     if last_cycle is not None:
         values["last_cycle"] = last_cycle
+    if vdda_r is not None:
+        values["vdda_r"] = f"{vdda_r:g}"
     if vdda_decap is not None:
         values["vdda_decap"] = f"{vdda_decap:g}"
     values.update({f"t{name}": f"{edge * 1e9:.4f}n" for name, edge in raised.items()})
@@ -275,11 +277,13 @@ def hold_deck(run, title, raised, vinp, vinn, cycles, charge_tol=None, evaluatio
 
 # The plates that the steps come from are large nodes, and a charge
 # tolerance of 1e-13 C in place of 1e-14 C moved no step by more than 3 uV
-# and the kick at balance by 1 % at tt, in half the time. With it, two of 66
-# DAC-step runs of a CI run stopped on 'timestep too small' with trouble at
-# node vdda, which nothing but the pins' 0.5 ohm source holds; 100 pF of
-# decoupling there ran both through (design note 6.5).
+# and the kick at balance by 1 % at tt, in half the time. With it, one or
+# two of the 66 DAC-step runs of a sign-off stopped on 'timestep too small'
+# with trouble at node vdda, fed through the pins' 0.5 ohm source, with or
+# without 100 pF there. With 1 mohm and 100 pF none of the 66 stopped, and
+# the steps moved by at most 1 uV at tt (design note 6.5).
 CORE_CHARGE_TOL = 1e-13
+CORE_VDDA_R = 1e-3
 CORE_VDDA_DECAP = 100e-12
 
 
@@ -288,7 +292,8 @@ def core_deck(run, first_side):
     path = search_path(first_side)
     raised = {f"d{path[k]}{k + 1}": (FIRST_EDGE + 1.5 + k) * PERIOD for k in range(weights)}
     return hold_deck(run, f"model: DAC steps of sar_core in hold, pattern {first_side}", raised, 0.4, 0.4,
-                     FIRST_EDGE + 1 + weights, charge_tol=CORE_CHARGE_TOL, vdda_decap=CORE_VDDA_DECAP)
+                     FIRST_EDGE + 1 + weights, charge_tol=CORE_CHARGE_TOL, vdda_r=CORE_VDDA_R,
+                     vdda_decap=CORE_VDDA_DECAP)
 
 
 def steps_from_patterns(results_p, results_n):
