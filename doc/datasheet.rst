@@ -129,7 +129,7 @@ charged from VDDA in every frame, so no stability or start-up run applies.
 =============================
 
 The table below gives the figures of the sign-off part of the clean-clone
-CI run of commit 4235dae (2026-12-25, `signoff run signoff/descentsar.toml
+CI run of commit e1638c6 (2026-12-26, `signoff run signoff/descentsar.toml
 -j 8` inside `bash .ci/run`) unless a row names another run. Corners are tt
 (1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs passives) and ff_hot (1.26 V,
 85 C, bcs passives). Mismatch figures are the worst of fixed seeds.
@@ -139,25 +139,26 @@ with the schematics of the other blocks.
 ================================  ==============  ===========================  ===========================
 Parameter                         Value           Corner and seed              Source
 ================================  ==============  ===========================  ===========================
-SNDR, -1 dBFS at 0.98 MHz         58.18 dB        tt                           model on extracted array
-SNDR, worst                       56.99 dB        ff_hot, sample 10 of 10      model on extracted array
-SFDR                              72.47 dB        tt (71.07 ff_hot)            model on extracted array
-ENOB, (SNDR - 1.76) / 6.02        9.37 bit        tt (9.17 worst)              model on extracted array
+SNDR, -1 dBFS at 0.98 MHz         58.12 dB        tt                           model on extracted array
+SNDR, worst                       57.01 dB        ff_hot, sample 10 of 10      model on extracted array
+SFDR                              72.42 dB        tt (71.18 ff_hot)            model on extracted array
+ENOB, (SNDR - 1.76) / 6.02        9.36 bit        tt (9.18 worst)              model on extracted array
 DC set, largest code deviation    0.58 LSB        tt (0.50 ff_hot)             transistors, extracted
-DC set, with mismatch             0.93 LSB        tt, samples 2 and 5 of 5     transistors, extracted
+DC set, with mismatch             0.93 LSB        tt, sample 5 of 5            transistors, extracted
 DNL, static                       -0.21 LSB       ff_hot (-0.19 tt)            model, noise off
-INL, static                       +0.37 LSB       ff_hot (+0.32 tt)            model, noise off
-Folds of the transfer, static     29, one code    every corner, each over at   model, noise off
-                                                  most 0.17 LSB of input
-Offset, untrimmed                 0 LSB           every corner (0 to -0.5      transistors, extracted
+INL, static                       -0.37 LSB       ff_hot (-0.32 tt)            model, noise off
+Folds of the transfer, static     29 to 90, one   29 at tt and ss_cold, 90 at  model, noise off
+                                  code each       ff_hot, each over at most
+                                                  0.17 LSB of input
+Offset, untrimmed                 0 LSB           every corner (0 to -1        transistors, extracted
                                                   LSB over seeds)
 Gain error, untrimmed             5.31 %          tt (4.69 to 5.94 %)          transistors, extracted
 Input span onto codes 0 to 1023   1.519 Vpp       tt (1.510 ff_hot)            transistors, extracted
 Codes at -0.8 V and +0.8 V        0 and 1023      every corner, section 4      transistors, extracted
-Analog power, VDDA and VREF       18.8 uW         tt (23.5 uW ff_hot)          transistors, extracted
+Analog power, VDDA and VREF       18.4 uW         tt (24.0 uW ff_hot)          transistors, extracted
 Logic power                       197 uW          fast corner, default          OpenROAD flow
                                                   activity
-Figure of merit (Walden)          14.2 fJ/step    tt, analog power only        model and transistors
+Figure of merit (Walden)          14.0 fJ/step    tt, analog power only        model and transistors
 Power-down current                309 nA          ff_hot                       transistors, extracted
 Wake time to a good code          594 ns          every corner                 transistors, extracted
 Offset drift, 0.4 V to 0 V CM     0.888 mV        ff_hot, sample 1 of 20       schematic
@@ -174,14 +175,16 @@ The figure of merit divides the analog power at tt by 2^ENOB times the
 sample rate. DNL and INL are those of the model's static transfer (noise
 off) from a ramp of 1024 points an LSB, endpoint method
 (doc/model_records.rst, `make model-records` on the run folders of the same
-run). The static transfer is not strictly monotonic: at each corner the
-code falls back by one code at 29 places of the ramp, each over at most
-0.17 LSB of input (0.16 at tt, 0.15 at ss_cold, 0.17 at ff_hot), and no
-code is missing. The model agrees with the transistors on the DC set within
+run). The static transfer is not strictly monotonic: the code falls back
+by one code at 29 places of the ramp at tt and at ss_cold and at 90 at
+ff_hot, each over at most 0.17 LSB of input (0.16 at tt, 0.15 at ss_cold,
+0.17 at ff_hot), and no code is missing. The model's block runs changed
+between the CI runs of 4235dae and e1638c6 (design note 6.5): the kick at
+tt moved by 3.5 %, and the folds at ff_hot went from 29 to 90. The model agrees with the transistors on the DC set within
 1 LSB at every corner. It takes the comparator's kick from a block run of
 its own: the kick lifts a top plate less when more of its bottom plates are
-pulled to VSS, so near full scale it adds 2.7 mV at tt to the comparator's
-input (2.7 mV at ss_cold, 2.4 mV at ff_hot; design notes 4.9 and 6.4).
+pulled to VSS, so near full scale it adds 2.8 mV at tt to the comparator's
+input (2.9 mV at ss_cold, 2.4 mV at ff_hot; design notes 4.9 and 6.4).
 switch_overstress is out of reach after three recorded attempts (design
 note 3.8); raising PD during tracking, which the bench includes, is mended
 (design note 3.10). The input span and the codes at -0.8 V and +0.8 V come

@@ -515,11 +515,10 @@ simulator's handling of the logic was not found. The decks keep the 1 ns
 limit with xtrtol 7 and chgtol 1e-15. The limit alone costs about 9 % of the Newton iterations against 5 ns on a
 five-frame copy (45,348 against 42,413) and gave the same 17 DC-set codes
 at tt. The 7 um drivers stopped as often, so the 3 um drivers stay and the
-model keeps taking the kick from its kick deck (note 6.4). Before the CI run
-named in the README, every converter run of the sign-off was run alone at
-its corner and sample with `signoff sim` and went through, and the CI run
-repeats those decks exactly; a later change of any block or deck can move
-a stop into one of them.
+model keeps taking the kick from its kick deck (note 6.4). Every converter
+run of the CI run of e1638c6 went through, and a CI run repeats those decks
+exactly, but a later change of any block or deck can move a stop into one
+of them.
 
 2. Conversion logic
 ===================
@@ -1546,4 +1545,8 @@ signoff/descentsar.toml model --corner tt`:
   1e-13 C with reltol 1e-3 in the DAC-step decks (20.5 s, no faster than
   the floor alone).
 
-CIRUN_PLACEHOLDER
+In the CI run of e1638c6 the 33 model runs took about 55 s of wall time
+each, two decks at a time beside the other runs, the noise deck ran once
+at each corner, model_agree and the model's nominal runs ran their 18
+common decks once between them, and the whole CI run took 105
+core-minutes against the 134 of b6d864f (README, section 4).

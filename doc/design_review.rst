@@ -235,8 +235,8 @@ and run in ngspice.
        0.605 mV at ff_hot on the old sizing, so the input pair became
        eight 2.6 by 0.5 um devices a side.
      - Row cmp_noise at every corner: 0.471 mV at ff_hot, 0.407 mV at tt
-       and 0.325 mV at ss_cold in the CI run of 4235dae. The model takes the same
-       estimate (design note 6.5).
+       and 0.325 mV at ss_cold in the CI runs of 4235dae and e1638c6. The
+       model takes the same estimate (design note 6.5).
    * - R5-3
      - switch_track never raised PD during tracking. With VIN at 0.8 V at
        ff_hot the boosted gate peaked at 2.04 V and XMCP saw 1.357 V
@@ -248,7 +248,8 @@ and run in ngspice.
        The bottom plate now follows pdlate, PD and delay3, so PD entry
        runs a normal hold first (design note 3.10).
      - Row switch_overstress, which covers the case: 1.085 VDDA at ff_hot,
-       1.076 at tt and 1.074 at ss_cold in the CI run of 4235dae. It stays
+       1.076 at tt and 1.074 at ss_cold in the CI runs of 4235dae and
+       e1638c6. It stays
        listed for the Miller overshoot of note 3.8 and for two windows of
        PD within 0.45 ns of a TRACK edge that trial decks found (design
        note 3.10).
@@ -263,8 +264,8 @@ and run in ngspice.
        before the falling edge (the 3 ns limit of cmp_delay), each with
        its reason in a comment.
      - Rows setup_slack and hold_slack of the flow: 6.81 ns at the slow
-       corner (output dp[3]) and 0.111 ns at the fast corner in the CI run
-       of 4235dae, against 7.99 and 0.116 ns before.
+       corner (output dp[3]) and 0.111 ns at the fast corner in the CI runs
+       of 4235dae and e1638c6, against 7.99 and 0.116 ns before.
    * - R5-5
      - The model's static transfer folds back (29 folds at tt and
        ss_cold, 119 to 177 at ff_hot, each one code over at most
@@ -274,7 +275,8 @@ and run in ngspice.
        the widest input of a fold, and the datasheet states them. The
        7 um drivers that balance the kick, and so most folds, stopped as
        many stress runs as the 3 um ones, so the folds remain (design
-       note 1.11).
+       note 1.11): 29 at tt and ss_cold and 90 at ff_hot, each of one
+       code over at most 0.17 LSB, on the CI run of e1638c6.
      - tests/test_records.py, `make model-records` (doc/model_records.rst).
    * - R5-6
      - `bash .ci/run` of b4e5342 took 167 core-minutes of CPU, about
@@ -285,6 +287,12 @@ and run in ngspice.
        core_hold.sp, the benches' own cmp_offset.sp and cmp_noise.sp) and
        were cut as design note 6.5 gives, cmp_offset's clocked run moved to
        cmp_clock at the nominal corners, core_settle and adc_wake got step
-       limits, and the flow runs once.
-     - README section 4: the CI run of 4235dae took 141 core-minutes,
-       still over the 110 of the aim, in 19.9 minutes on 8 cores.
+       limits, and the flow runs once. Then the converter decks took back
+       the trtol that ngspice cuts for XSPICE devices, with a finer charge
+       floor (design note 1.11), the DAC-step runs a coarser charge floor
+       with a stiffer VDDA, the kick run two evaluations in place of eight,
+       and a deck whose text recurs, above all the noise deck at every
+       sample of a corner, runs once (design note 6.5).
+     - README section 4: the CI run of 4235dae took 141 core-minutes, and
+       the CI run of e1638c6 105 core-minutes, within the 110 of the aim,
+       in 15.2 minutes on 8 cores.

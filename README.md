@@ -56,7 +56,7 @@ each device's noise by the time that it acts on the decision.
 
 Every figure below comes from the sign-off part of one clean-clone CI run
 (`bash .ci/run`, which calls `signoff run signoff/descentsar.toml -j 8`) of
-commit 4235dae (2026-12-25), at the three locked corners (tt: 1.2 V, 27 C;
+commit e1638c6 (2026-12-26), at the three locked corners (tt: 1.2 V, 27 C;
 ss_cold: 1.14 V, -40 C; ff_hot: 1.26 V, 85 C), with five fixed-seed
 mismatch samples of the DC set at tt, twenty of the comparator and ten of
 the model at each corner. The converter rows (adc_dc, adc_range,
@@ -71,8 +71,8 @@ the cdac in the run is the extracted one.
 |---|---|---|---|---|---|
 | convert_tt, DC set at typical (adc_dc.max_dev_lsb) | at most 3 LSB | 0.58 LSB | tt | extracted array | met |
 | dc_linearity, DC set at every corner | at most 3 LSB | 0.58 LSB | tt (0.58 ss_cold, 0.50 ff_hot) | extracted array | met |
-| dc_linearity_mismatch, five seeds | at most 3 LSB | 0.93 LSB | tt samples 2 and 5 | extracted array | met |
-| power, VDDA and VREF at 2 MS/s (adc_dc.power_uw) | at most 40 uW | 18.8 uW | tt (16.2 ss_cold, 23.5 ff_hot) | extracted array | met |
+| dc_linearity_mismatch, five seeds | at most 3 LSB | 0.93 LSB | tt sample 5 | extracted array | met |
+| power, VDDA and VREF at 2 MS/s (adc_dc.power_uw) | at most 40 uW | 18.4 uW | tt (16.2 ss_cold, 24.0 ff_hot) | extracted array | met |
 | pd_current, VDDA and VREF in power-down (adc_wake.ipd_na) | at most 500 nA | 309 nA | ff_hot | extracted array | met |
 | wake_time, release to the first code within 3 LSB | at most 1000 ns | 594 ns | every corner | extracted array | met |
 | wake_one_period (stretch) | at most 500 ns | 594 ns | every corner | extracted array | missed, gates nothing |
@@ -89,12 +89,12 @@ the cdac in the run is the extracted one.
 | switch_hold_leak, VIN 0.8 V, top plate 0 V | at most 1 nA | 0.086 nA | ff_hot | schematic | met |
 | switch_pd_current, the pair in power-down | at most 120 nA | 85.3 nA | ff_hot | schematic | met |
 | switch_overstress, largest voltage across two device terminals, PD raised in tracking included | at most 1 VDDA | 1.085 VDDA | ff_hot | schematic | missed, out of reach after three recorded attempts |
-| offset (untrimmed, reported) | none | 0 LSB | every corner (0 to -0.5 LSB over the seeds) | extracted array | reported |
+| offset (untrimmed, reported) | none | 0 LSB | every corner (0 to -1 LSB over the seeds) | extracted array | reported |
 | gain_error (untrimmed, reported) | none | 5.31 % | tt (4.69 % ss_cold, 5.94 % ff_hot) | extracted array | reported |
 | dac_area, one drawn cdac side (reported) | none | 6902 um2 | bounding box | drawn array | reported |
-| sndr_model, -1 dBFS at 0.98 MHz, ten seeds | at least 55 dB | 56.99 dB | ff_hot sample 10 (59.29 best) | model on the extracted array | met |
-| sndr_model_nominal, no samples | at least 55 dB | 57.54 dB | ff_hot (58.18 tt, 59.11 ss_cold) | model on the extracted array | met |
-| sfdr_model (stretch) | at least 70 dB | 71.07 dB | ff_hot (72.47 tt, 74.72 ss_cold) | model on the extracted array | met |
+| sndr_model, -1 dBFS at 0.98 MHz, ten seeds | at least 55 dB | 57.01 dB | ff_hot sample 10 (59.35 best) | model on the extracted array | met |
+| sndr_model_nominal, no samples | at least 55 dB | 57.53 dB | ff_hot (58.12 tt, 59.10 ss_cold) | model on the extracted array | met |
+| sfdr_model (stretch) | at least 70 dB | 71.18 dB | ff_hot (72.42 tt, 73.94 ss_cold) | model on the extracted array | met |
 | model_agreement, DC set codes against transistors | at most 2 LSB | 1 LSB | every corner | model against the extracted array | met |
 | dc_levels_placed, DC-set pairs that miss the model's decision-4 threshold | 0 | 0 | every corner | model | met |
 | logic_bench, failed checks of the self-checking testbench | 0 | 0 | 2593 frames | RTL in Icarus | met |
@@ -131,7 +131,10 @@ slope on a 0.98 MHz full-scale sine, and the comparator's differential kick
 against the units that one side has pulled down beyond the other, all from
 block runs at the corner and seed of its own run. Its decks are plain decks
 in benches/ that it fills through .param values (sampler.sp, core_hold.sp,
-cmp_offset.sp and cmp_noise.sp; design note 6.5). The kick is a property
+cmp_offset.sp and cmp_noise.sp; design note 6.5). A deck whose text comes
+out the same in another run, such as the noise deck, which runs without
+mismatch at every sample of a corner, is run once and its results taken
+from there (design note 6.5). The kick is a property
 of the circuit that model_agree found: it meets a higher bottom-plate
 impedance on plates held at VREF through the driver PMOS than on plates
 pulled to VSS. 7 um PMOS fingers balance it, but with them the converter
@@ -187,25 +190,32 @@ does.
 
 ### 4.1 CI run time
 
-The clean-clone CI run of 4235dae (`bash .ci/run` under `/usr/bin/time`,
-empty HOME, ../shared beside the clone, 8 cores, nothing else running)
-took the time below. The run of b4e5342 is the one before this work.
+Clean-clone CI runs (`bash .ci/run` under `/usr/bin/time`, empty HOME,
+../shared beside the clone, 8 cores) took the times below. The run of
+b4e5342 is the one before this work. Block runs for design note 6.5 shared
+the machine during the run of 3a73dda; the later runs had it alone.
 
 | Run | User and system CPU | Wall time | Signoff of descentsar |
 |---|---|---|---|
 | b4e5342 | 9940 + 88 s (167 core-minutes) | 24.6 min | SIGNOFF OPEN |
 | 4235dae | 8398 + 61 s (141 core-minutes) | 19.9 min (signoff of descentsar 18.8 min) | SIGNOFF OPEN; cdac SIGNOFF PASS |
 | b6d864f (a refactor of the model's bench after 4235dae; same figures) | 7972 + 57 s (134 core-minutes) | 18.9 min | SIGNOFF OPEN; cdac SIGNOFF PASS |
+| 3a73dda (converter decks at xtrtol 7 and chgtol 1e-15, noise deck's edge at 0.6 ns) | 7759 + 60 s (130 core-minutes) | 18.5 min | SIGNOFF OPEN; cdac SIGNOFF PASS |
+| 52323b2 (DAC-step runs at a charge floor of 1e-13 C, kick run clocked twice, identical decks run once) | 6526 + 54 s (110 core-minutes) | 15.5 min | SIGNOFF FAIL: 2 of 33 model runs stopped at node vdda |
+| 7457fd7 (100 pF on VDDA in the DAC-step runs) | 6343 + 54 s (107 core-minutes) | 15.3 min | SIGNOFF FAIL: 1 of 33 model runs stopped at node vdda |
+| e1638c6 (VDDA through 1 mohm with 100 pF in the DAC-step runs) | 6236 + 53 s (105 core-minutes) | 15.2 min (signoff of descentsar 14.0 min) | SIGNOFF OPEN; cdac SIGNOFF PASS |
 
-The aim of 110 core-minutes, which would fit CI's 120 minutes on a 2-core
-machine, is missed by 24 to 31 core-minutes in these two runs. Of the CPU, the eleven runs of the
+The run of e1638c6 meets the aim of at most 110 core-minutes, which fits
+CI's 120 minutes on a 2-core machine, by 5 core-minutes. Two runs of the
+same work have differed by 5 % (4235dae and b6d864f), so that margin is
+about what one run to the next can take. Of the CPU, the eleven runs of the
 DC set (adc_dc at three corners and five seeds, and model_agree at three
-corners) take about 270 s each, and the 36 runs of the model about 100 s
-each, of which the comparator noise deck of note 4.10 takes about a
-quarter. Design note 6.5 gives what each change of the
-model's decks and the comparator bench saved, and the CPU of one run of
-each (8 jobs took no more CPU a run than 4, 72 against 71 s on a
-five-frame converter deck).
+corners) take about 240 s each, and the 33 runs of the model about 55 s of
+wall time each with their two decks at a time; the noise deck ran once a
+corner, and model_agree and the model's nominal runs ran their 18 common
+block decks once between them. Design note 6.5 gives what each
+change of the model's decks saved, and design note 1.11 the converter
+decks' tolerances.
 
 ### 4.2 Converter stress set
 
