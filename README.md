@@ -204,11 +204,12 @@ the machine during the run of 3a73dda; the later runs had it alone.
 | 52323b2 (DAC-step runs at a charge floor of 1e-13 C, kick run clocked twice, identical decks run once) | 6526 + 54 s (110 core-minutes) | 15.5 min | SIGNOFF FAIL: 2 of 33 model runs stopped at node vdda |
 | 7457fd7 (100 pF on VDDA in the DAC-step runs) | 6343 + 54 s (107 core-minutes) | 15.3 min | SIGNOFF FAIL: 1 of 33 model runs stopped at node vdda |
 | e1638c6 (VDDA through 1 mohm with 100 pF in the DAC-step runs) | 6236 + 53 s (105 core-minutes) | 15.2 min (signoff of descentsar 14.0 min) | SIGNOFF OPEN; cdac SIGNOFF PASS |
+| 066573d (documents only after e1638c6) | 6455 + 54 s (108 core-minutes) | 15.6 min (signoff of descentsar 14.4 min) | SIGNOFF OPEN; cdac SIGNOFF PASS |
 
-The run of e1638c6 meets the aim of at most 110 core-minutes, which fits
-CI's 120 minutes on a 2-core machine, by 5 core-minutes. Two runs of the
-same work have differed by 5 % (4235dae and b6d864f), so that margin is
-about what one run to the next can take. Of the CPU, the eleven runs of the
+The runs of e1638c6 and 066573d meet the aim of at most 110 core-minutes,
+which fits CI's 120 minutes on a 2-core machine, by 5 and 2 core-minutes.
+The same work took 3.5 % more CPU in the second run, so the margin is about
+what one run to the next can take. Of the CPU, the eleven runs of the
 DC set (adc_dc at three corners and five seeds, and model_agree at three
 corners) take about 240 s each, and the 33 runs of the model about 55 s of
 wall time each with their two decks at a time; the noise deck ran once a
