@@ -503,7 +503,10 @@ before it were 40 to 110 ps and the latch nodes were only starting to part
 Three more probes on that run: pivtol 1e-20 and pivrel 1e-6 stopped at the
 same instant, so the step sequence was unchanged and no pivot threshold is
 involved; KLU in place of Sparse ran it through, but with a step sequence
-that parted from Sparse's within the first nanosecond. A deck that reruns
+that parted from Sparse's within the first nanosecond. The logic replaced
+by a d_source that plays back its own events ran the run through as well,
+but with steps that parted from the stopped run's at 7 ns, after the first
+events of the logic, so that too shows nothing. A deck that reruns
 itself with another step limit after a stop is no remedy either: a second
 `tran` in the same ngspice process, after `destroy` or after `reset`, finds
 the co-simulated logic with no ports (d_cosim warned of 0 of 3 inputs), so
