@@ -111,11 +111,11 @@ Xcore VDDA VREF VSS VINP VINN track_pin pd_pin clk_pin
 * Plates and kick at each evaluation
 * ------------------------------
 * For each rising clock edge from cycle 6 on: both top plates 0.3 ns before
-* it (vpN, vnN for the edge of cycle 6 + N), and the comparator's kick, the
-* mean of TOPP's rise less TOPN's over the first 0.5 ns after CMPCLK passes
-* half of VDDA (kickN, for the edges that evaluate). The kick peaks about 0.2 ns into the evaluation and
-* the drivers take most of it back by 0.5 ns, where the latch starts to
-* regenerate (design note 6.4).
+* it (vpN, vnN for the edge of cycle 6 + N), and, where the comparator
+* evaluates, its kick, the mean of TOPP's rise less TOPN's over the first
+* 0.5 ns after CMPCLK passes half of VDDA (kickN). The kick peaks about
+* 0.2 ns into the evaluation and the drivers take most of it back by 0.5 ns,
+* where the latch starts to regenerate (design note 6.4).
 .control
 set num_threads=1
 option chgtol=$&charge_tol

@@ -136,8 +136,8 @@ def deck_key(text):
     for line in text.splitlines():
         match = INCLUDE.match(line.strip())
         if match and Path(match.group(1)).is_file():
-            text_lines = Path(match.group(1)).read_text(errors="replace").splitlines()
-            body = "\n".join(line for line in text_lines if not line.lstrip().startswith("*"))
+            included = Path(match.group(1)).read_text(errors="replace").splitlines()
+            body = "\n".join(entry for entry in included if not entry.lstrip().startswith("*"))
             line = ".include sha256:" + hashlib.sha256(body.encode()).hexdigest()
         digest.update(line.encode() + b"\n")
     return digest.hexdigest()
@@ -255,22 +255,13 @@ def search_path(first_side):
     return ["p" if high else "n" for high in decisions[:-1, 0]]
 
 
-def hold_deck(run, title, raised, vinp, vinn, cycles, charge_tol=None, evaluations=None, last_cycle=None,
-              vdda_r=None, vdda_decap=None):
+def hold_deck(run, title, raised, vinp, vinn, cycles, **settings):
     """benches/core_hold.sp with each DAC line of raised ({"dp3": time, ...})
     rising at its time, run to the rising clock edge of cycle `cycles`, with
-    the deck's charge tolerance and clock unless others are given."""
+    the deck's own .param values unless settings give others
+    (charge_tol=1e-13, evaluations=1, ...)."""
     values = {"vinp": f"{vinp:.6g}", "vinn": f"{vinn:.6g}", "cycles": cycles}
-    if charge_tol is not None:
-        values["charge_tol"] = f"{charge_tol:g}"
-    if evaluations is not None:
-        values["evaluations"] = evaluations
-    if last_cycle is not None:
-        values["last_cycle"] = last_cycle
-    if vdda_r is not None:
-        values["vdda_r"] = f"{vdda_r:g}"
-    if vdda_decap is not None:
-        values["vdda_decap"] = f"{vdda_decap:g}"
+    values.update({name: f"{value:g}" for name, value in settings.items()})
     values.update({f"t{name}": f"{edge * 1e9:.4f}n" for name, edge in raised.items()})
     return bench_deck(run, CORE_HOLD, title, values, definitions=sar_core_definition())
 
