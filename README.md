@@ -205,11 +205,13 @@ the machine during the run of 3a73dda; the later runs had it alone.
 | 7457fd7 (100 pF on VDDA in the DAC-step runs) | 6343 + 54 s (107 core-minutes) | 15.3 min | SIGNOFF FAIL: 1 of 33 model runs stopped at node vdda |
 | e1638c6 (VDDA through 1 mohm with 100 pF in the DAC-step runs) | 6236 + 53 s (105 core-minutes) | 15.2 min (signoff of descentsar 14.0 min) | SIGNOFF OPEN; cdac SIGNOFF PASS |
 | 066573d (documents only after e1638c6) | 6455 + 54 s (108 core-minutes) | 15.6 min (signoff of descentsar 14.4 min) | SIGNOFF OPEN; cdac SIGNOFF PASS |
+| aa17abe (a refactor of hold_deck after 066573d; same decks) | 6781 + 59 s (114 core-minutes) | 16.6 min (signoff of descentsar 15.4 min) | SIGNOFF OPEN; cdac SIGNOFF PASS |
 
-The runs of e1638c6 and 066573d meet the aim of at most 110 core-minutes,
-which fits CI's 120 minutes on a 2-core machine, by 5 and 2 core-minutes.
-The same work took 3.5 % more CPU in the second run, so the margin is about
-what one run to the next can take. Of the CPU, the eleven runs of the
+The last three runs did the same work, the same decks and the same 48
+reused deck results, and took 105, 108 and 114 core-minutes, each bench
+about 5 % slower in the last. The aim of at most 110 core-minutes, which
+fits CI's 120 minutes on a 2-core machine, is therefore met on average
+but not in every run. Of the CPU, the eleven runs of the
 DC set (adc_dc at three corners and five seeds, and model_agree at three
 corners) take about 240 s each, and the 33 runs of the model about 55 s of
 wall time each with their two decks at a time; the noise deck ran once a
