@@ -1552,4 +1552,7 @@ In the CI run of e1638c6 the 33 model runs took about 55 s of wall time
 each, two decks at a time beside the other runs, the noise deck ran once
 at each corner, model_agree and the model's nominal runs ran their 18
 common decks once between them, and the whole CI run took 105
-core-minutes against the 134 of b6d864f (README, section 4).
+core-minutes against the 134 of b6d864f. The same work took 108 and 114
+core-minutes in the CI runs of 066573d and aa17abe, every bench a few
+per cent slower, so the 110 of the aim holds on average but not in every
+run (README, section 4).

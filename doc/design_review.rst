@@ -293,6 +293,7 @@ and run in ngspice.
        with a stiffer VDDA, the kick run two evaluations in place of eight,
        and a deck whose text recurs, above all the noise deck at every
        sample of a corner, runs once (design note 6.5).
-     - README section 4: the CI run of 4235dae took 141 core-minutes, and
-       the CI run of e1638c6 105 core-minutes, within the 110 of the aim,
-       in 15.2 minutes on 8 cores.
+     - README section 4: the CI run of 4235dae took 141 core-minutes. The
+       CI runs of e1638c6, 066573d and aa17abe did the same work in 105,
+       108 and 114 core-minutes, so the aim of 110 is met on average but
+       not in every run.
