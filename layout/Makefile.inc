@@ -1,5 +1,5 @@
 # =============================================================================
-# Makefile.inc  cdac layout build rules
+# Makefile.inc  layout build rules of the drawn blocks
 # =============================================================================
 
 PYTHON       ?= python3
@@ -8,11 +8,15 @@ PDK_ROOT     ?= /opt/pdk
 KLAYOUT_KIT  ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT_BUILD ?= build/layout
 
-LAYOUT_GDS    := $(LAYOUT_BUILD)/cdac.gds
-LAYOUT_PCELLS := $(LAYOUT_BUILD)/pcells
-LAYOUT_PLOT   := doc/cdac_layout.png
+# Each script takes --pcell-list, --pcells FOLDER and --out GDS
+LAYOUT_BLOCKS := cdac dac_driver
+LAYOUT_GDS    := $(LAYOUT_BLOCKS:%=$(LAYOUT_BUILD)/%.gds)
+LAYOUT_PLOT   := $(LAYOUT_BLOCKS:%=doc/%_layout.png)
 
 .PHONY: layout layout-plot
+
+# The kit devices of a block are kept between builds.
+.PRECIOUS: $(LAYOUT_BUILD)/pcells/%/devices.list $(LAYOUT_BUILD)/pcells/%/devices.txt
 
 layout: $(LAYOUT_GDS)
 
@@ -21,14 +25,14 @@ layout-plot: $(LAYOUT_PLOT)
 # -----------------------------------------------------------------------------
 # Kit devices, one KLayout run each
 # -----------------------------------------------------------------------------
-# The list is rewritten only when it changes, so an edit of cdac.py that
-# keeps the devices does not run KLayout again.
-$(LAYOUT_PCELLS)/devices.list: layout/cdac.py blocks/cdac.py
+# The list is rewritten only when it changes, so an edit of a script that
+# keeps its devices does not run KLayout again.
+$(LAYOUT_BUILD)/pcells/%/devices.list: layout/%.py
 	@mkdir -p $(@D)
-	$(PYTHON) layout/cdac.py --pcell-list > $@.part
+	$(PYTHON) layout/$*.py --pcell-list > $@.part
 	if cmp -s $@.part $@; then rm $@.part; else mv $@.part $@; fi
 
-$(LAYOUT_PCELLS)/devices.txt: $(LAYOUT_PCELLS)/devices.list layout/pcell.py
+$(LAYOUT_BUILD)/pcells/%/devices.txt: $(LAYOUT_BUILD)/pcells/%/devices.list layout/pcell.py
 	while read name device params; do \
 	    KLAYOUT_PATH=$(KLAYOUT_KIT) $(KLAYOUT) -zz -n sg13g2 -r layout/pcell.py \
 	        -rd device=$$device -rd name=$$name -rd params=$$params \
@@ -37,13 +41,16 @@ $(LAYOUT_PCELLS)/devices.txt: $(LAYOUT_PCELLS)/devices.list layout/pcell.py
 	cp $< $@
 
 # -----------------------------------------------------------------------------
-# Array, checked before it replaces the last one
+# Blocks, each checked before it replaces the last one
 # -----------------------------------------------------------------------------
-$(LAYOUT_GDS): $(LAYOUT_PCELLS)/devices.txt layout/cdac.py layout/rules.py blocks/cdac.py
-	$(PYTHON) layout/cdac.py --pcells $(LAYOUT_PCELLS) --out $@.part
+$(LAYOUT_BUILD)/cdac.gds $(LAYOUT_BUILD)/pcells/cdac/devices.list: blocks/cdac.py
+$(LAYOUT_BUILD)/dac_driver.gds $(LAYOUT_BUILD)/pcells/dac_driver/devices.list: layout/cdac.py blocks/cdac.py
+
+$(LAYOUT_BUILD)/%.gds: $(LAYOUT_BUILD)/pcells/%/devices.txt layout/%.py layout/rules.py
+	$(PYTHON) layout/$*.py --pcells $(LAYOUT_BUILD)/pcells/$* --out $@.part
 	$(PYTHON) layout/rules.py $@.part
 	mv $@.part $@
 
-$(LAYOUT_PLOT): $(LAYOUT_GDS) layout/plot.py
+doc/%_layout.png: $(LAYOUT_BUILD)/%.gds layout/plot.py
 	KLAYOUT_PATH=$(KLAYOUT_KIT) $(KLAYOUT) -zz -n sg13g2 -r layout/plot.py \
-	    -rd gds=$(LAYOUT_GDS) -rd png=$@
+	    -rd gds=$< -rd png=$@

@@ -1,5 +1,5 @@
 # =============================================================================
-# plot.py   PNG of the drawn cdac side, run by KLayout
+# plot.py   PNG of a drawn block, run by KLayout
 # =============================================================================
 
 import os
