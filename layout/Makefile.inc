@@ -9,7 +9,7 @@ KLAYOUT_KIT  ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT_BUILD ?= build/layout
 
 # Each script takes --pcell-list, --pcells FOLDER and --out GDS
-LAYOUT_BLOCKS := cdac dac_driver
+LAYOUT_BLOCKS := cdac dac_driver comparator
 LAYOUT_GDS    := $(LAYOUT_BLOCKS:%=$(LAYOUT_BUILD)/%.gds)
 LAYOUT_PLOT   := $(LAYOUT_BLOCKS:%=doc/%_layout.png)
 
@@ -45,6 +45,7 @@ $(LAYOUT_BUILD)/pcells/%/devices.txt: $(LAYOUT_BUILD)/pcells/%/devices.list layo
 # -----------------------------------------------------------------------------
 $(LAYOUT_BUILD)/cdac.gds $(LAYOUT_BUILD)/pcells/cdac/devices.list: blocks/cdac.py
 $(LAYOUT_BUILD)/dac_driver.gds $(LAYOUT_BUILD)/pcells/dac_driver/devices.list: layout/cdac.py blocks/cdac.py
+$(LAYOUT_BUILD)/comparator.gds $(LAYOUT_BUILD)/pcells/comparator/devices.list: blocks/comparator.sp
 
 $(LAYOUT_BUILD)/%.gds: $(LAYOUT_BUILD)/pcells/%/devices.txt layout/%.py layout/rules.py
 	$(PYTHON) layout/$*.py --pcells $(LAYOUT_BUILD)/pcells/$* --out $@.part
