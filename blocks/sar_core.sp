@@ -59,9 +59,9 @@ XCdecap2 VREF VSS cap_cmim w=28u l=28u
 * ------------------------------
 * Estimated wire loads
 * ------------------------------
-* The drawn cdac holds its own top plate, bottom plates and the driver
-* inputs up to its edge, where the interface cells sit, so only the routes
-* that are not drawn yet keep an estimate.
+* Every leaf block is drawn, and its extraction holds its wiring up to its
+* ports. The routes between the blocks are not drawn yet and keep their
+* estimates.
 * top plates: array edge to comparator, about 150 um of Metal3 each
 Cw_topp topp VSS 20f
 Cw_topn topn VSS 20f

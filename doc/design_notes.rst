@@ -957,6 +957,27 @@ unattenuated at the low end. Bringing its share under 0.4 mV would take
 about 60 um2 of cross PMOS a side. The latch without the cross PMOS stage
 (1.05 mV worst) is kept, and the topology stays on the pending list.
 
+A fourth attempt (doc/attempts/comparator_topology_4.rst, netlist
+comparator_topology_4.sp beside it) kept the present pair, NMOS latch,
+tail, DONE cut-off, buffers and SR latch, and added the cross PMOS at the
+size that the estimate above asks, eight 15 by 0.5 um devices a side
+(60 um2, wells at VDDA), with resets on the pair drains. Over 20 seeds the
+offset change reached 11.8, 11.2 and 16.0 mV (tt, ss_cold, ff_hot), the
+decisions took 4.3 to 6.6 ns or did not complete, the noise bench gave no
+figure (1.9 to 2.2 mV at 0 V common mode in its partial runs), and a
+decision cost 1.71 pJ at tt against 0.67 pJ, about 23 uW more in the
+converter. A 2 mV step on one side's gates moved the offset by 0.53 and
+3.25 mV at 0.4 and 0 V common mode for the cross PMOS, and by 1.55 and
+4.94 mV for the NMOS latch, against 0.68 and 0.85 mV for the latch of the
+present comparator. While the latch regenerates, SP and SN sit at about
+0.43 V and the cross PMOS need 0.5 V more, so at 0 V common mode the pair
+drains stand at 0.93 V under a 0.99 V tail and the pair is deep in triode.
+The NMOS latch's mismatch then reaches the input as directly as that of
+the cross PMOS, so a larger cross PMOS alone cannot remove the drift. Cross
+PMOS of 4 to 60 um2 a side left the move at 0 V at 3.2 mV or more, and
+1 um long devices reversed its sign and took 5.4 to 7.7 ns. The estimate
+above counted only the cross PMOS, which is why it promised too much.
+
 4.6 A keeper on the latch nodes cost energy
 -------------------------------------------
 

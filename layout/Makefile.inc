@@ -9,16 +9,19 @@ KLAYOUT_KIT  ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT_BUILD ?= build/layout
 
 # Each script takes --pcell-list, --pcells FOLDER and --out GDS
-LAYOUT_BLOCKS := cdac dac_driver comparator
+LAYOUT_BLOCKS := cdac dac_driver comparator bootstrap_switch
 LAYOUT_GDS    := $(LAYOUT_BLOCKS:%=$(LAYOUT_BUILD)/%.gds)
 LAYOUT_PLOT   := $(LAYOUT_BLOCKS:%=doc/%_layout.png)
+
+# Drawn blocks whose netlist needs a device that Magic leaves out
+LAYOUT_NETLISTS := $(LAYOUT_BUILD)/bootstrap_switch.spice
 
 .PHONY: layout layout-plot
 
 # The kit devices of a block are kept between builds.
 .PRECIOUS: $(LAYOUT_BUILD)/pcells/%/devices.list $(LAYOUT_BUILD)/pcells/%/devices.txt
 
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) $(LAYOUT_NETLISTS)
 
 layout-plot: $(LAYOUT_PLOT)
 
@@ -46,12 +49,24 @@ $(LAYOUT_BUILD)/pcells/%/devices.txt: $(LAYOUT_BUILD)/pcells/%/devices.list layo
 $(LAYOUT_BUILD)/cdac.gds $(LAYOUT_BUILD)/pcells/cdac/devices.list: blocks/cdac.py
 $(LAYOUT_BUILD)/dac_driver.gds $(LAYOUT_BUILD)/pcells/dac_driver/devices.list: layout/cdac.py blocks/cdac.py
 $(LAYOUT_BUILD)/comparator.gds $(LAYOUT_BUILD)/pcells/comparator/devices.list: blocks/comparator.sp
+$(LAYOUT_BUILD)/bootstrap_switch.gds $(LAYOUT_BUILD)/pcells/bootstrap_switch/devices.list: blocks/bootstrap_switch.sp
 
 $(LAYOUT_BUILD)/%.gds: $(LAYOUT_BUILD)/pcells/%/devices.txt layout/%.py layout/rules.py
 	$(PYTHON) layout/$*.py --pcells $(LAYOUT_BUILD)/pcells/$* --out $@.part
 	$(PYTHON) layout/rules.py $@.part
 	mv $@.part $@
 
+# -----------------------------------------------------------------------------
+# Netlists with the isolated well's isolbox
+# -----------------------------------------------------------------------------
+$(LAYOUT_BUILD)/bootstrap_switch.spice: $(LAYOUT_BUILD)/bootstrap_switch.gds layout/extract.py blocks/bootstrap_switch.sp
+	$(PYTHON) layout/extract.py --gds $< --cell bootstrap_switch --schematic blocks/bootstrap_switch.sp \
+	    --isolbox "well VDDA VSS" --work $(LAYOUT_BUILD)/extract/bootstrap_switch --out $@.part
+	mv $@.part $@
+
+# -----------------------------------------------------------------------------
+# Plots
+# -----------------------------------------------------------------------------
 doc/%_layout.png: $(LAYOUT_BUILD)/%.gds layout/plot.py
 	KLAYOUT_PATH=$(KLAYOUT_KIT) $(KLAYOUT) -zz -n sg13g2 -r layout/plot.py \
 	    -rd gds=$< -rd png=$@
