@@ -194,13 +194,57 @@ specified 1.6 Vpp after three recorded attempts (design note 1.10).
 6. Layout
 =========
 
-One drawn DAC side is a 32 by 16 common-centroid array of 1.15 um units at
-2.6 um pitch with a ring of dummy units, the side buses and a row of
-drivers on the VREF rail (doc/cdac_layout.png, drawn by layout/plot.py from
-build/layout/cdac.gds). `signoff run signoff/cdac.toml` passes its DRC, LVS
-and settling row.
+Every leaf block is drawn by a short gdstk script in layout/ from the kit's
+PCells and extracted with capacitance only. The converter, block and model
+runs simulate these extractions, and the kit's interface cells their own
+extracted layout. The routes between the blocks (top plates to the
+comparator, CMPCLK, TRACK and PD across the core) are not drawn yet and
+keep their wire-load estimates in sar_core. The table below gives each
+block's size and the wiring capacitance that its extraction adds on the
+nets that set the converter's accuracy. The sizes are the bounding boxes
+that `signoff run` reports (CELL.area_um2), and the capacitances the sums
+of the wiring capacitors on each net in `signoff extract` of each block's
+configuration.
+
+================  ======================  ===========  ================================================
+Block             Size                    Area         Extraction adds
+================  ======================  ===========  ================================================
+cdac, one side    see section 4           6902 um2     125.1 fF unit wiring to the bottom plates, 15.1 fF TOP to VSS
+dac_driver        3.60 x 10.90 um         39.2 um2     1.3 fF on OUT, 0.9 fF on IN
+comparator        22.30 x 44.90 um        1001 um2     11.0 fF on INP and on INN, 23.1 fF on SP, 22.9 fF on SN, 17.4 fF on the tail
+bootstrap_switch  101.18 x 30.75 um       3111 um2     2.1 fF on VOUT, 14.2 fF on the boosted gate, 11.2 fF on the bottom plate
+================  ======================  ===========  ================================================
+
+The comparator's input pair is a two-row common centroid (ABBA BAAB over
+BAAB ABBA) with dummies at the row ends, and its NMOS latch a cross-quad.
+The clock, buffers, DONE logic and SR latch are mirrored about the axis,
+and SP and SN, like INP and INN, run equal lengths on the same layers. Its
+extraction without mismatch moves the offset by 0.0375 mV between 0.4 V
+and 0 V common mode at every corner (row cmp_offset_cm_layout of
+signoff/comparator.toml, at most 0.3 mV). SP and SN carry equal wiring
+within 0.2 fF, because a clock coupling that reaches only one latch node
+costs about 6 mV of offset per fF (design note 5.4).
+
+The switch's boosted-gate NMOS devices sit in an isolated p-well on
+nBuLay, ringed by NWell on VDDA. The thick-oxide sampling device has four
+fingers with VOUT on the inner diffusions, and the 10 by 10 um boost
+capacitor sits beside the well. The well's junctions to the ring, about
+100 fF, are the kit's isolbox, which Magic does not extract. layout/extract.py
+adds it to Magic's extraction, and the converter runs simulate that netlist
+(design note 5.6).
+
+The plots are drawn by layout/plot.py from the GDS files in build/layout/.
+`signoff run` passes DRC, LVS and the block's own row in signoff/cdac.toml
+(cdac and dac_driver), signoff/comparator.toml and
+signoff/bootstrap_switch.toml.
 
 .. image:: cdac_layout.png
+
+.. image:: comparator_layout.png
+
+.. image:: bootstrap_switch_layout.png
+
+.. image:: dac_driver_layout.png
 
 7. Model plots
 ==============

@@ -1314,8 +1314,8 @@ by linearize shift the numbering, so the .noise spectrum is no longer
 noise(2 icm + 1), and the bench steps back to it from the total plot with
 setplot previous.
 
-5. DAC array layout
-===================
+5. Layout
+=========
 
 5.1 The driver row failed DRC
 -----------------------------
@@ -1350,6 +1350,72 @@ still within its half cycle, and raises the charge drawn from VREF. The ring
 now sits at 4.0 um pitch, which leaves 15.1 fF to VSS for 6694 um2 in place
 of 6361 um2 (note 1.5); the wider driver fingers of note 1.6 later made it
 6902 um2.
+
+5.4 The comparator's wiring added offset drift
+----------------------------------------------
+
+The first extraction of the drawn comparator gave 0.49 mV of offset change
+between 0.4 V and 0 V common mode without mismatch (row
+cmp_offset_cm_layout, at most 0.3 mV) and 4.5 mV of offset. Long Metal3
+columns at 0.5 um pitch were bunched near the axis, which put 4.4 fF from
+SP to the tail gate and 1.42 fF of CLKB on SP against 0.46 fF on SN.
+Simulations of the extraction with one net's capacitances made equal at a
+time showed that a CLKB or tail-gate coupling that reaches only one latch
+node costs about 6 mV of offset per fF. The fixes, each run through
+cmp_offset on the extraction:
+
+- the columns mirrored about the axis, with 1 um clear around SP, SN, INP
+  and INN (0.11 mV)
+- the CLKB track placed between SP and SN at the latch gates, where it had
+  run beside SP alone (from 0.29 mV with 3 mV of offset)
+- the CLKB and tail-gate columns moved outside every SP and SN track, the
+  logic slots mirrored in width, and CLKB split in two at the resets (0.04
+  mV, 0.71 mV of offset)
+- a supply track first in each channel, where an SN track had run 0.7 um
+  from a CLKB track of the next channel
+- the DONE clear device (XMDR) moved onto the axis, away from the buffer
+  whose input is SP
+
+The drawn comparator gives 0.0375 mV of drift and 0.19 to 0.23 mV of
+offset at every corner. Separate PMOS PCells 0.4 um apart had also left
+pSD gaps of 0.04 um (pSD.b, 0.31 um), so one pSD and one NWell cover each
+PMOS row.
+
+5.5 Coupling in the switch raised its stress
+--------------------------------------------
+
+The first routing of the drawn switch packed its tracks 0.46 um apart
+without regard to their neighbours, so pdb ran beside hold and charge,
+the bottom plate beside tracking, and pgate beside tracking. On the
+extraction the largest stress at tt rose from 1.076 to 1.204 VDDA: pdb was
+kicked to 1.39 V at power-down entry and the bottom plate to -0.07 V. The
+tracks are now 0.8 um apart, the tracking inverter sits beside its loads,
+and weak or boosted nets are kept off switching ones, which gives 1.060
+VDDA at tt. DRC on the first drawing also found a tap pSD per tile
+(pSD.b), Via pads under 0.09 um2 (M1.d), well taps 1.24 um inside the
+nBuLay edge (nmosi.b, now 1.45 um), ring contacts crowded at the corners
+(Cnt.b), Via4 pairs too close (V4.b) and a Via1 at the end of the well rail
+(V1.c1).
+
+5.6 The isolated well has no device in the extraction
+-----------------------------------------------------
+
+The switch's well is drawn as the kit draws its isolbox: nBuLay under the
+well, reaching 0.65 um into an NWell ring 1.05 um wide, tied by N+ and
+Metal1 to VDDA. Magic's extraction joins the nBuLay to the VDDA net and the
+well to its own net, with no device between them and none of the junction
+capacitance, which the kit's Magic rules leave open. The sign-off command
+refuses an isolbox in the schematic (it is "neither a defined subcircuit
+nor a device of the kit" to its reader), so the schematic cannot carry it
+either. An .ac run of the kit's isolbox at the drawn size (l = 19.03 um,
+w = 8.8 um) gives 93 fF at 0 V and 111 fF at 0.8 V, which the bottom
+plate drives while tracking. layout/extract.py therefore adds that isolbox
+to Magic's flat extraction of the drawn switch, and the converter's
+configuration simulates that netlist for the switch. switch_track on it
+gives 0.213 mV of held error at tt (`signoff sim signoff/descentsar.toml
+switch_track --corner tt` on ed6c377), against 0.125 mV on Magic's
+extraction alone through signoff/bootstrap_switch.toml, within its 0.8 mV. signoff/pending keeps the item with a reason
+that starts with 'tool:'.
 
 6. Model
 ========

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 # =============================================================================
-# bench.py   command benches model and model_agree
+# bench.py   command benches of the model and the noise deck
 # =============================================================================
 
 import argparse
 import json
+import re
 import sys
 import time
 from pathlib import Path
@@ -130,16 +131,39 @@ def level_placement(parameters, levels):
     return misplaced
 
 
+# -----------------------------------------------------------------------------
+# Comparator noise
+# -----------------------------------------------------------------------------
+# benches/cmp_noise.sp names the devices whose noise it weighs, and an
+# extracted comparator numbers them, so the deck is run with the names that
+# this run's netlist gives them.
+FIGURE = re.compile(r"^\w+ = \S+$")
+
+
+def bench_cmp_noise(run):
+    path = blocks.ROOT / "benches/cmp_noise.sp"
+    devices = blocks.comparator_devices(run.netlist)
+    control = blocks.named_control(blocks.control_section(path), devices)
+    text = blocks.bench_deck(run, path, "cmp_noise: comparator input noise, devices named by this run's netlist",
+                             {}, control=control)
+    blocks.run_deck_once(run.folder, "cmp_noise", text)
+    for group, names in devices.items():
+        print(f"* {group}: {' '.join(names)}")
+    for line in (run.folder / "cmp_noise.log").read_text(errors="replace").splitlines():
+        if FIGURE.match(line.strip()):
+            print(line.strip())
+
+
+BENCHES = {"model": bench_model, "model_agree": bench_model_agree, "cmp_noise": bench_cmp_noise}
+
+
 def main():
     parser = argparse.ArgumentParser(description="The model's command benches, run through signoff")
-    parser.add_argument("bench", choices=["model", "model_agree"])
+    parser.add_argument("bench", choices=sorted(BENCHES))
     arguments = parser.parse_args()
     try:
         run = blocks.Run.from_environment()
-        if arguments.bench == "model":
-            bench_model(run)
-        else:
-            bench_model_agree(run)
+        BENCHES[arguments.bench](run)
     except (blocks.BlockError, SpectrumError) as error:
         print(f"Error: {arguments.bench}: {error}", file=sys.stderr)
         return 1

@@ -463,9 +463,58 @@ def offset_deck(run, common_modes=OFFSET_COMMON_MODES):
 # benches/cmp_noise.sp, which prints its noise at 0.4 V and 0 V. It runs
 # without mismatch, because its operating point needs a balanced latch and a
 # mismatch sample leaves the latch decided at equal inputs.
+COMPARATOR_GROUPS = {
+    "pairs":   ("sg13_lv_pmos", {"inp", "inn"}, 16),
+    "latches": ("sg13_lv_nmos", {"sp", "sn"}, 8),
+    "resets":  ("sg13_lv_nmos", {"clkb"}, 2),
+}
+
+
+def comparator_devices(netlist):
+    """Instance names of the comparator's input pair, latch and resets in a
+    netlist, by model, gate and a drain or source on SP or SN. An extracted
+    comparator names its devices by number, so the noise deck finds them here."""
+    lines = []
+    included = re.findall(r"^\.include\s+\"?([^\"\s]+)", Path(netlist).read_text(), re.MULTILINE | re.IGNORECASE)
+    for path in [Path(netlist)] + [Path(name) for name in included]:
+        text = path.read_text() if path.is_file() else ""
+        match = re.search(r"^\.subckt\s+comparator\s.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if match:
+            lines = match.group(0).splitlines()
+            break
+    if not lines:
+        raise BlockError(f"{netlist}: no comparator subcircuit")
+    found = {group: [] for group in COMPARATOR_GROUPS}
+    for line in lines:
+        words = [word for word in line.split("$")[0].lower().split() if "=" not in word]
+        if len(words) < 6 or not words[0].startswith("x"):
+            continue
+        name, drain, gate, source, model = words[0], words[1], words[2], words[3], words[-1]
+        for group, (wanted, gates, _) in COMPARATOR_GROUPS.items():
+            if model == wanted and gate in gates and {drain, source} & {"sp", "sn"}:
+                found[group].append(name)
+    for group, (_, _, count) in COMPARATOR_GROUPS.items():
+        if len(found[group]) != count:
+            raise BlockError(f"{netlist}: {len(found[group])} comparator {group}, {count} expected")
+    return found
+
+
+def named_control(control, devices):
+    """The noise deck's control section with the device lists of the netlist."""
+    for group, names in devices.items():
+        control, count = re.subn(rf"^set {group}\s*=.*$", f"set {group} = ( {' '.join(names)} )",
+                                 control, flags=re.MULTILINE)
+        if count != 1:
+            raise BlockError(f"benches/cmp_noise.sp no longer sets {group}")
+    control, count = re.subn(r"@n\.xdut\.xmln1\.", f"@n.xdut.{devices['latches'][0]}.", control)
+    if count != 1:
+        raise BlockError("benches/cmp_noise.sp no longer reads the latch threshold from xmln1")
+    return control
+
+
 def noise_deck(run):
     path = ROOT / "benches/cmp_noise.sp"
-    control = control_section(path)
+    control = named_control(control_section(path), comparator_devices(run.netlist))
     control = control.replace('echo "noise_cm04_mv = $&noise04_mv"', 'echo "result noise_cm04_mv $&noise04_mv"')
     control = control.replace('echo "noise_cm0_mv = $&noise0_mv"', 'echo "result noise_cm0_mv $&noise0_mv"')
     control = control.replace('echo "op_failures = $&bad"', 'echo "result op_failures $&bad"')

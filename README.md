@@ -31,10 +31,10 @@ unit dummy, 512 units a side, and the decision weights are 418, 294, 152, 80,
 
 | Block | File | Function |
 |---|---|---|
-| bootstrap_switch | blocks/bootstrap_switch.sp | thick-oxide NMOS sampling switch with its gate boosted by VDDA, charging stopped in power-down |
+| bootstrap_switch | blocks/bootstrap_switch.sp, layout/bootstrap_switch.py | thick-oxide NMOS sampling switch with its gate boosted by VDDA, charging stopped in power-down, drawn with its boosted-gate devices in an isolated p-well |
 | cdac | blocks/cdac.sp (typed out by blocks/cdac.py), layout/cdac.py | one DAC side of 1.15 um square cap_cmim units with its drivers, drawn as a 32 by 16 common-centroid array with a dummy ring |
-| dac_driver | blocks/dac_driver.sp | bottom-plate inverter on the VREF rail, sized with its weight |
-| comparator | blocks/comparator.sp | PMOS-input dynamic latch, evaluating while CLK is high, with a NOR SR latch |
+| dac_driver | blocks/dac_driver.sp, layout/dac_driver.py | bottom-plate inverter on the VREF rail, sized with its weight, drawn as one finger by the cdac script's driver function |
+| comparator | blocks/comparator.sp, layout/comparator.py | PMOS-input dynamic latch, evaluating while CLK is high, with a NOR SR latch, drawn with a common-centroid pair and a cross-quad latch |
 | sar_core | blocks/sar_core.sp | both sides, the comparator, kit interface cells and the wire loads that are not drawn |
 | sar_ctrl | rtl/sar_ctrl.sv | 16-cycle frame, monotonic switching, weighted sum, power-down |
 | model | model/ | Python model of errors and noise, with its parameters from block runs at the corner and seed of its run |
@@ -46,7 +46,8 @@ ihp-sg13g2 at the slow and fast corners with a 5 % derate and 32 MHz.
 
 The comparator leaves out the cross-coupled PMOS stage of the StrongARM,
 because the full StrongARM drifted by 7 to 18 mV with common mode in three
-recorded sizings (doc/design_notes.rst, note 4.5). The sizes of the
+recorded sizings, and by 11 to 16 mV in a fourth with 60 um2 of cross PMOS
+a side (doc/design_notes.rst, note 4.5). The sizes of the
 comparator come from the gm/ID and latch tables in sizing/gmid_lv.txt, which
 sizing/gmid.py makes from the kit models, and its input pair of eight 2.6 by
 0.5 um devices a side from the noise estimate of note 4.10, which weights
