@@ -80,6 +80,7 @@ let resetrms  = vector(2)
 let pairrms   = vector(2)
 let latchrms  = vector(2)
 let split     = vector(2)
+let nulls     = vector(2)
 let worst     = 0
 let bad       = 0
 
@@ -95,6 +96,7 @@ let hstep    = weight_step
 let early    = 0.4e-9
 let dv       = 1e-6
 let level    = 10e-3
+let tnull    = 4e-9
 let inject   = 10e-9
 let charge   = inject * 15e-12
 let instants = vector(150)
@@ -106,16 +108,9 @@ repeat 2
   alter vcmp dc = $&cm
   alter vcmn dc = $&cm
 
-* ----------------------------------------------------------------------------
-* Integration time
-* ----------------------------------------------------------------------------
-* The pair integrates its current on the latch nodes until they reach the
-* threshold of the NMOS latch, where regeneration takes over. T_int runs from
-* the clock edge to that point, with the inputs equal. The threshold is read
-* from one latch device in reset. This balanced run is also the trajectory
-* that the injection runs perturb, and it gives the noise density of every
-* device along it.
+* Supply and latch threshold in reset
   alter @vck[pulse] = [ 0 0 0.6n 100p 100p 15.5n 31.25n ]
+  alter vdp dc = 0
   op
   set run = $curplot
   let vsup = v(vdda)
@@ -126,6 +121,73 @@ repeat 2
   let half = vsup / 2
   destroy $run
   alter @vck[pulse] = [ 0 $&vsup 0.6n 100p 100p 15.5n 31.25n ]
+
+* ----------------------------------------------------------------------------
+* Offset null
+* ----------------------------------------------------------------------------
+* The drawn comparator has an offset of its own (about 0.2 mV), so with equal
+* inputs it regenerates by itself and a 1 uV input never turns it. VDP is
+* held at the input that balances the latch in every later run, so that the
+* method follows the metastable trajectory on which the decision is noisy.
+*
+* The null is found by secant steps on pairs of short runs: 0 V and 0.5 mV
+* towards the null, then the estimate and the estimate plus 1 uV, twice.
+* Each pair is read where the first of its two runs reaches 10 mV. The null
+* read earlier in the regeneration misses the decision threshold by roughly
+* 1.4 % of the farther run's distance from it, so the last pair, read where
+* 1 uV reaches 10 mV as in the injection runs, leaves about 0.02 uV.
+  let trials    = vector(6)
+  let trials[0] = 0
+  let k = 0
+  repeat 6
+    setplot const
+    let trial = trials[k]
+    alter vdp dc = $&trial
+    tran 10p $&tnull 0 20p
+    set run = $curplot
+    let vd = v(xdut.sp) - v(xdut.sn)
+    linearize vd
+    set lin = $curplot
+    setplot const
+    let vdnew = {$lin}.vd
+    destroy $run
+    destroy $lin
+    if k = 0
+      let last = length(vdnew) - 1
+      if vdnew[last] > 0
+        let trials[1] = -0.5m
+      else
+        let trials[1] = 0.5m
+      end
+    end
+    if k % 2 = 1
+      let reached  = (abs(vdnew) ge level) | (abs(vdold) ge level)
+      let reading  = length(reached) * (1 - mean(reached))
+      if reading > length(reached) - 1
+        let reading = length(reached) - 1
+      end
+      let balance  = trials[k] - vdnew[reading] * (trials[k] - trials[k-1]) / (vdnew[reading] - vdold[reading])
+      if k < 5
+        let trials[k+1] = balance
+      end
+    end
+    if k % 2 = 0 and k > 0
+      let trials[k+1] = trials[k] + dv
+    end
+    let vdold = vdnew
+    let k = k + 1
+  end
+  let nulls[icm] = balance
+
+* ----------------------------------------------------------------------------
+* Integration time
+* ----------------------------------------------------------------------------
+* The pair integrates its current on the latch nodes until they reach the
+* threshold of the NMOS latch, where regeneration takes over. T_int runs from
+* the clock edge to that point, with the latch balanced. This balanced run is
+* also the trajectory that the injection runs perturb, and it gives the noise
+* density of every device along it.
+  alter vdp dc = $&balance
   tran 10p 8n 0 20p
   set run = $curplot
   let common = (v(xdut.sp) + v(xdut.sn)) / 2
@@ -162,7 +224,8 @@ repeat 2
 * the pair integrates and falls with the regeneration time constant after
 * T_int. Grid instants are taken from 0.4 ns ahead of the clock edge until
 * the weight squared falls under 1e-4 of its peak.
-  alter vdp dc = $&dv
+  let signal = balance + dv
+  alter vdp dc = $&signal
   tran 10p 8n 0 20p
   set run = $curplot
   let vd = v(xdut.sp) - v(xdut.sn)
@@ -177,7 +240,7 @@ repeat 2
   let tstart  = grid * floor((tclk - early) / grid)
   destroy $run
   destroy $lin
-  alter vdp dc = 0
+  alter vdp dc = $&balance
 
   let count = 0
   let peak  = 0
@@ -352,6 +415,8 @@ let latch0      = wlatch[1]
 let tint04_ns   = tint[0] * 1e9
 let tint0_ns    = tint[1] * 1e9
 let split_mv    = vecmax(split) * 1000
+let null04_mv   = nulls[0] * 1000
+let null0_mv    = nulls[1] * 1000
 let worst_mv    = worst * 1000
 echo "noise_cm04_mv = $&noise04_mv"
 echo "noise_cm0_mv = $&noise0_mv"
@@ -370,6 +435,8 @@ echo "latch_weight_cm0 = $&latch0"
 echo "tint_cm04_ns = $&tint04_ns"
 echo "tint_cm0_ns = $&tint0_ns"
 echo "op_split_mv = $&split_mv"
+echo "null_cm04_mv = $&null04_mv"
+echo "null_cm0_mv = $&null0_mv"
 echo "op_failures = $&bad"
 if bad = 0
   echo "cmp_noise_mv = $&worst_mv"

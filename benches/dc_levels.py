@@ -17,11 +17,11 @@ FIRST_FRAME_NS = 234.375
 
 # Input-referred scale of the decision-4 thresholds: 138 and 432 LSB times
 # this factor. Bench model_agree prints the model's thresholds at each corner
-# and counts a pair that misses its own (row dc_levels_placed); at tt they lie
-# at 130.5 and 408.3 LSB. The DAC's alpha at ss_cold and ff_hot (0.949 and
-# 0.940) over the sampler's held gain (about 0.996) puts them at about 131.4
-# and 411.4, and 130.2 and 407.6, so 0.948 centres the pairs on that spread.
-ALPHA = 0.948
+# and counts a pair that misses its own (row dc_levels_placed). With every
+# block drawn they lie at 130.0 and 406.6 LSB at tt, 130.6 and 408.6 at
+# ss_cold and 129.2 and 404.0 at ff_hot (sign-off run of ed6c377), so
+# 0.9405 centres the pairs on that spread.
+ALPHA = 0.9405
 
 # Decision 4 has no tolerance, so levels sit this far to either side of its
 # thresholds, where an unsettled 76-unit jump would be misjudged.

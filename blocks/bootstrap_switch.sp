@@ -128,8 +128,9 @@ XMW3 well charge VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1
 * The well is drawn on nBuLay in an NWell ring on VDDA, which keeps both of
 * its junctions reverse biased. Its device, the kit's isolbox of about 100 fF
 * from well to ring, is not in this schematic: the sign-off command's LVS
-* refuses an isolbox, and Magic extracts none. layout/extract.py adds it to
-* Magic's extraction of the drawn switch, which the converter runs simulate.
+* refuses an isolbox, and Magic extracts none. layout/extract.py adds its
+* junction capacitance to Magic's extraction of the drawn switch, which the
+* converter runs simulate.
 
 * --------------------------------------------------------------- switches ----
 XMIN bottom gate VIN well sg13_lv_nmos w=0.15u l=1.5u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u

@@ -228,10 +228,10 @@ costs about 6 mV of offset per fF (design note 5.4).
 The switch's boosted-gate NMOS devices sit in an isolated p-well on
 nBuLay, ringed by NWell on VDDA. The thick-oxide sampling device has four
 fingers with VOUT on the inner diffusions, and the 10 by 10 um boost
-capacitor sits beside the well. The well's junctions to the ring, about
-100 fF, are the kit's isolbox, which Magic does not extract. layout/extract.py
-adds it to Magic's extraction, and the converter runs simulate that netlist
-(design note 5.6).
+capacitor sits beside the well. The well's junction to the ring, about
+100 fF, is the kit's isolbox, which Magic does not extract. layout/extract.py
+adds it to Magic's extraction as a capacitor, and the converter runs
+simulate that netlist (design note 5.6).
 
 The plots are drawn by layout/plot.py from the GDS files in build/layout/.
 `signoff run` passes DRC, LVS and the block's own row in signoff/cdac.toml

@@ -1408,14 +1408,20 @@ capacitance, which the kit's Magic rules leave open. The sign-off command
 refuses an isolbox in the schematic (it is "neither a defined subcircuit
 nor a device of the kit" to its reader), so the schematic cannot carry it
 either. An .ac run of the kit's isolbox at the drawn size (l = 19.03 um,
-w = 8.8 um) gives 93 fF at 0 V and 111 fF at 0.8 V, which the bottom
-plate drives while tracking. layout/extract.py therefore adds that isolbox
-to Magic's flat extraction of the drawn switch, and the converter's
-configuration simulates that netlist for the switch. switch_track on it
-gives 0.213 mV of held error at tt (`signoff sim signoff/descentsar.toml
-switch_track --corner tt` on ed6c377), against 0.125 mV on Magic's
-extraction alone through signoff/bootstrap_switch.toml, within its 0.8 mV. signoff/pending keeps the item with a reason
-that starts with 'tool:'.
+w = 8.8 um) gives 92.6, 100.2 and 111.1 fF with the well at 0, 0.4 and
+0.8 V under a ring at 1.2 V, which the bottom plate drives while tracking.
+
+layout/extract.py first added that isolbox to Magic's flat extraction.
+Its junction diode then stopped two of the 33 model runs of a sign-off run
+(ed6c377) on 'timestep too small', a DAC-step deck at tt sample 3 and the
+sampler deck at tt sample 6. It now adds the junction as one 100.2 fF
+capacitor from the well to the ring, the middle of the range above, and both
+decks run through. The converter's configuration simulates that netlist for
+the switch. switch_track on the isolbox version gave 0.213 mV of held error
+at tt (`signoff sim signoff/descentsar.toml switch_track --corner tt` on
+ed6c377), against 0.125 mV on Magic's extraction alone through
+signoff/bootstrap_switch.toml, within its 0.8 mV. signoff/pending keeps the
+item with a reason that starts with 'tool:'.
 
 6. Model
 ========

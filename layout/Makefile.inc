@@ -57,11 +57,11 @@ $(LAYOUT_BUILD)/%.gds: $(LAYOUT_BUILD)/pcells/%/devices.txt layout/%.py layout/r
 	mv $@.part $@
 
 # -----------------------------------------------------------------------------
-# Netlists with the isolated well's isolbox
+# Netlists with the isolated well's junction
 # -----------------------------------------------------------------------------
 $(LAYOUT_BUILD)/bootstrap_switch.spice: $(LAYOUT_BUILD)/bootstrap_switch.gds layout/extract.py blocks/bootstrap_switch.sp
 	$(PYTHON) layout/extract.py --gds $< --cell bootstrap_switch --schematic blocks/bootstrap_switch.sp \
-	    --isolbox "well VDDA VSS" --work $(LAYOUT_BUILD)/extract/bootstrap_switch --out $@.part
+	    --isolation "well VDDA" --work $(LAYOUT_BUILD)/extract/bootstrap_switch --out $@.part
 	mv $@.part $@
 
 # -----------------------------------------------------------------------------

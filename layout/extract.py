@@ -4,7 +4,7 @@
 # =============================================================================
 # Magic's IHP rules give an isolated p-well neither a device nor its junction
 # capacitance, so the netlist of a cell that holds one is Magic's flat
-# extraction with the kit's isolbox added, under the schematic's port order.
+# extraction with that capacitance added, under the schematic's port order.
 
 import argparse
 import os
@@ -18,6 +18,14 @@ MAGICRC = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
 NBULAY  = (32, 0)
 NWELL   = (31, 0)
 BURIED_MIN_UM = 4.0   # nBuLay of a tap is smaller; an isolated well is larger
+
+# Well to ring junction per um2 of the well inside the ring: an .ac run of the
+# kit's isolbox at 19.03 by 8.8 um (113.4 um2 inside) gave 92.6, 100.2 and
+# 111.1 fF with the well at 0, 0.4 and 0.8 V and the ring at 1.2 V. The
+# capacitor takes the middle of that range. The isolbox itself stopped two
+# of 33 model runs on 'timestep too small' in its junction diode.
+RING_UM = 1.05
+WELL_F_PER_UM2 = 100.2e-15 / 113.43
 
 SCRIPT = """\
 gds readonly true
@@ -105,20 +113,23 @@ def main():
     parser.add_argument("--gds", required=True)
     parser.add_argument("--cell", required=True)
     parser.add_argument("--schematic", required=True, help="SPICE file whose subcircuit gives the port order")
-    parser.add_argument("--isolbox", metavar="NETS",
-                        help="well, ring and substrate nets of the drawn isolated wells")
+    parser.add_argument("--isolation", metavar="NETS",
+                        help="well and ring nets of the drawn isolated wells")
     parser.add_argument("--work", required=True, help="folder for Magic's files")
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
 
     ports = schematic_ports(args.schematic, args.cell)
     devices = []
-    if args.isolbox:
+    if args.isolation:
         boxes = isolation_boxes(args.gds, args.cell)
         if not boxes:
             raise SystemExit(f"extract.py: {args.gds} holds no isolated well")
         for index, (length, width) in enumerate(boxes):
-            devices.append(f"Xisolbox{index} {args.isolbox} isolbox l={length:g}u w={width:g}u")
+            inside = (length - 2 * RING_UM) * (width - 2 * RING_UM)
+            farads = WELL_F_PER_UM2 * inside
+            devices.append(f"Cisolation{index} {args.isolation} {farads * 1e15:.2f}f"
+                           f" $ isolated well of {length:g} by {width:g} um")
     text = run_magic(args.gds, args.cell, pathlib.Path(args.work))
     pathlib.Path(args.out).write_text(rewrite(text, args.cell, ports, devices))
 

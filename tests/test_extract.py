@@ -1,5 +1,5 @@
 # =============================================================================
-# test_extract.py   isolbox sizing and netlist rewrite of layout/extract.py
+# test_extract.py   isolated-well sizing and netlist rewrite of layout/extract.py
 # =============================================================================
 
 import importlib.util
@@ -42,7 +42,7 @@ def ringed_well(path, x0, y0, x1, y1, ring=1.05, buried=0.65):
 # -----------------------------------------------------------------------------
 # Isolated wells
 # -----------------------------------------------------------------------------
-def test_isolbox_takes_the_ring_outline(tmp_path):
+def test_isolation_takes_the_ring_outline(tmp_path):
     path = ringed_well(tmp_path / "well.gds", 0, 0, 16.93, 6.7)
     assert extract.isolation_boxes(path, "block") == [(19.03, 8.8)]
 
@@ -60,10 +60,10 @@ def test_tap_buried_layer_is_no_isolated_well(tmp_path):
 # -----------------------------------------------------------------------------
 def test_rewrite_orders_ports_and_adds_devices():
     text = extract.rewrite(MAGIC_NETLIST, "block", ["VDDA", "VSS", "IN", "OUT"],
-                           ["Xisolbox0 well VDDA VSS isolbox l=19.03u w=8.8u"])
+                           ["Cisolation0 well VDDA 100.20f"])
     lines = text.splitlines()
     assert ".subckt block VDDA VSS IN OUT" in lines
-    assert lines[-2] == "Xisolbox0 well VDDA VSS isolbox l=19.03u w=8.8u"
+    assert lines[-2] == "Cisolation0 well VDDA 100.20f"
     assert lines[-1] == ".ends block"
     assert "C0 OUT VSS 0.5f" in lines
 
