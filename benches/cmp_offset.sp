@@ -18,7 +18,7 @@ VDDC  vddc  0 {vdd}
 * ----------------------------------------------------------------------------
 * Clock through a kit buffer
 * ----------------------------------------------------------------------------
-VCK   ckraw 0 pulse(0 {vdd} 2n 100p 100p 15.5n 31.25n)
+VCK   ckraw 0 pulse(0 {vdd} 0.6n 100p 100p 15.5n 31.25n)
 RCK   ckraw ckin 200
 XCKB  cmpclk ckin vddc 0 sg13g2_buf_2
 CCKW  cmpclk 0 5f
@@ -56,8 +56,9 @@ save v(outp) v(outn)
 * ----------------------------------------------------------------------------
 * Offset search
 * ----------------------------------------------------------------------------
-* Each step is one short transient that resets, evaluates once from 2 ns and
-* reads the SR latch at 9 ns, 4 ns past the slowest decision of cmp_clock.
+* Each step is one short transient that resets, evaluates once from 0.6 ns
+* and reads the SR latch at 7.6 ns, 4 ns past the slowest decision of
+* cmp_clock. The reset operating point needs no more lead than that.
 * Steps are capped at 50 ps, because gear stopped with 'timestep too small'
 * at a clock edge without it. The first common mode takes twelve halving
 * steps over +-51.2 mV, which leave 12.5 uV of uncertainty. The next ones
@@ -87,9 +88,9 @@ while icm lt cm_points
       let dneg  = -d / 2
       alter vdp dc = $&dhalf
       alter vdn dc = $&dneg
-      tran 20p 9n 0 50p
-      meas tran vop find v(outp) at=9n
-      meas tran von find v(outn) at=9n
+      tran 20p 7.6n 0 50p
+      meas tran vop find v(outp) at=7.6n
+      meas tran von find v(outn) at=7.6n
       set run = $curplot
       setplot const
       let high = {$run}.vop - {$run}.von
