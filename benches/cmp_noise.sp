@@ -26,7 +26,8 @@ CCKW  cmpclk 0 5f
 * Inputs with the DAC load
 * ----------------------------------------------------------------------------
 * The source resistors are noiseless, because the DAC's sampled kT/C noise
-* is budgeted apart from the comparator. VDP is the noise input.
+* is budgeted apart from the comparator. VDP is the noise input, and its DC
+* holds the comparator at its offset null.
 VCMP  cmp    0    0.4
 VDP   inpsrc cmp  0 ac 1
 RINP  inpsrc inp  1k noisy=0
@@ -96,7 +97,6 @@ let hstep    = weight_step
 let early    = 0.4e-9
 let dv       = 1e-6
 let level    = 10e-3
-let tnull    = 4e-9
 let inject   = 10e-9
 let charge   = inject * 15e-12
 let instants = vector(150)
@@ -132,10 +132,14 @@ repeat 2
 *
 * The null is found by secant steps on pairs of short runs: 0 V and 0.5 mV
 * towards the null, then the estimate and the estimate plus 1 uV, twice.
-* Each pair is read where the first of its two runs reaches 10 mV. The null
-* read earlier in the regeneration misses the decision threshold by roughly
-* 1.4 % of the farther run's distance from it, so the last pair, read where
-* 1 uV reaches 10 mV as in the injection runs, leaves about 0.02 uV.
+* Each pair is read where the first of its two runs reaches 10 mV, which is
+* still linear. A pair read early in the regeneration misses the decision
+* threshold by about 1.4 % of its farther run's distance from it (tt), so the
+* last pair, read where 1 uV reaches 10 mV as the injection runs are, leaves
+* about 0.015 uV. The runs stop at 3.5 ns, after the last reading at every
+* corner (2.6 ns at ss_cold), and a pair that never reaches 10 mV is read at
+* the end.
+  let tnull     = 3.5n
   let trials    = vector(6)
   let trials[0] = 0
   let k = 0
@@ -162,7 +166,7 @@ repeat 2
     end
     if k % 2 = 1
       let reached  = (abs(vdnew) ge level) | (abs(vdold) ge level)
-      let reading  = length(reached) * (1 - mean(reached))
+      let reading  = floor(length(reached) * (1 - mean(reached)) + 0.5)
       if reading > length(reached) - 1
         let reading = length(reached) - 1
       end
@@ -242,6 +246,13 @@ repeat 2
   destroy $lin
   alter vdp dc = $&balance
 
+* The balanced run must sit within 0.05 uV of the null where it is read, or
+* the figure is voided.
+  let residual = abs({$base}.vd[iobs] / gain)
+  if residual > 0.05 * dv
+    let bad = bad + 1
+  end
+
   let count = 0
   let peak  = 0
   repeat 150
@@ -296,8 +307,8 @@ repeat 2
 * ----------------------------------------------------------------------------
 * Operating point of the integration phase
 * ----------------------------------------------------------------------------
-* With the clock held high and equal inputs the latch rests at its metastable
-* point. A failed op falls back to a transient one and leaves the latch
+* With the clock held high and VDP at the null the latch rests at its
+* metastable point. A failed op falls back to a transient one and leaves the latch
 * decided, and a DONE left halfway starves the tail, so the figure is voided
 * unless the latch nodes sit within 10 mV of each other, above 0.2 V, with
 * DONE low.

@@ -73,7 +73,7 @@ The table below gives the top-plate capacitance of one side at tt by
 source. The array figures come from the extraction of the drawn cdac
 (capacitance only, `signoff extract signoff/cdac.toml cdac`), the ring's
 share as the difference to an extraction of the array drawn without it.
-The switch and the comparator come from .ac runs of their schematics on
+The switch and the comparator come from .ac runs of their extractions on
 the kit's device models (bench top_load): the switch in hold with its input
 and top plate at 0.4 V, gate and well at VSS, and the comparator in reset
 with CLK low, both inputs at 0.4 V, the latch nodes at 0 V and the floating
@@ -87,16 +87,18 @@ Source                                         Capacitance  From
 unit wiring to the bottom plates, switched     125.1 fF     extraction
 top-plate sheet to substrate, wiring to VREF   8.6 fF       extraction without the ring
 dummy ring at 4.0 um pitch, to VSS             6.8 fF       extraction, 15.1 fF with the sheet
-sampling switch in hold, junction and overlap  4.5 fF       top_load (4.8 fF at 0 V)
-comparator input in reset                      33.1 fF      top_load (32.5 fF at 0 V)
+sampling switch in hold, with its wiring       7.6 fF       top_load (7.9 fF at 0 V)
+comparator input in reset, with its wiring     39.2 fF      top_load (38.4 fF at 0 V)
 route to the comparator, 150 um of Metal3      20 fF        estimate in sar_core
-load that never switches, Cp                   73.0 fF      last five rows
+load that never switches, Cp                   82.1 fF      last five rows
 =============================================  ===========  ==================================
 
-With Cs of 1235 fF this gives alpha of 0.944, and the model's DAC steps on
-sar_core give 0.9455. At ss_cold and ff_hot the switch takes 4.5 fF and the
-comparator 32.7 and 32.9 fF. The comparator's pair is the largest part,
-and its size is set by the noise row (design notes 4.8 and 4.10).
+With Cs of 1235 fF this gives alpha of 0.938, and the model's DAC steps on
+sar_core give 0.939. At ss_cold and ff_hot the switch takes 7.6 and 7.5 fF
+and the comparator 38.8 fF at both. The comparator's pair is the largest
+part, and its size is set by the noise row (design notes 4.8 and 4.10). The
+drawn switch and comparator add 3.1 and 6.1 fF of wiring to the figures of
+their schematics (4.5 and 33.1 fF).
 
 The search balances the input only within 2 alpha VREF, so codes 0 to 1023
 span less than the specified 1.6 Vpp, and the span cannot reach it with
