@@ -21,8 +21,10 @@ sampler: the switch pair into the DAC array on a full-scale sine
 * ------------------------------
 * Supplies and pins
 * ------------------------------
-* The top plates float in hold from a zero start (design note 1.7).
-.options rshunt=1e12
+* The top plates float in hold from a zero start (design note 1.7). A charge
+* floor of 3e-14 C took a sixth off the run and moved no held value by more
+* than 16 uV against the default (tt, one mismatch sample).
+.options rshunt=1e12 chgtol=3e-14
 Vss    VSS          0   0
 Vvdda  vdda_source  VSS pwl(0 0 {ramp} {vdd})
 Rvdda  vdda_source  VDDA 0.5
