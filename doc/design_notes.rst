@@ -707,6 +707,16 @@ The first power-down fault removed the net charge1, and switch_track then
 stopped on its stress list, which is a crash and not a catch. The patch now
 keeps every net that the bench probes.
 
+With the switch drawn, the converter's configuration simulates its
+extraction, so a patch of the schematic no longer reaches any run, and
+pd_slip left switch_pd_current passing. It now patches the nets that
+layout/bootstrap_switch.py draws and rebuilds the layout. Its first version
+put XPC1's drain on VDDA, which again removed charge1, and switch_track
+failed on the probe of that net in the CI run of cf1c9ef. XPC1's gate now
+goes to early and XNC3's drain to VSS, which keeps every probed net and
+gives 38635 nA in power-down at tt (`signoff sim` of switch_track on a
+patched copy).
+
 3.10 Power-down entry during tracking overstresses the gate discharge
 ---------------------------------------------------------------------
 
