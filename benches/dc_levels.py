@@ -40,16 +40,20 @@ def threshold_pairs():
     return pairs
 
 
-# Seven evenly spaced levels from -0.75 to +0.75 V hold the ends and the
+# Seven evenly spaced levels from -0.72 to +0.72 V hold the ends and the
 # line between them. The plan's 5-minute budget for one run at ss_cold asks
 # for a short DC set: with the 0.125 V levels between them (23 levels in
 # all) the run took 332 s at ss_cold (design note 1.8). The full-code
-# linearity is the model's ramp in doc/model_records.rst.
-EVEN_STEP = 0.25
+# linearity is the model's ramp in doc/model_records.rst. The ends must
+# convert inside the span: with every block drawn, +-0.75 V gave codes 0 and
+# 1023 at ff_hot, which bent the end-code line (design note 1.12).
+EVEN_END = 0.72
+EVEN_STEP = 0.24
 
 
 def dc_set():
-    even = [round(-0.75 + EVEN_STEP * step, 6) for step in range(round(1.5 / EVEN_STEP) + 1)]
+    count = round(2 * EVEN_END / EVEN_STEP) + 1
+    even = [round(-EVEN_END + EVEN_STEP * step, 6) for step in range(count)]
     beside_zero = [-1.5 * LSB_V, 1.5 * LSB_V]
     beside_thresholds = [level for pair in threshold_pairs() for level in pair]
     return sorted(even + beside_zero + beside_thresholds)

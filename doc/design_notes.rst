@@ -523,6 +523,22 @@ run of the CI run of e1638c6 went through, and a CI run repeats those decks
 exactly, but a later change of any block or deck can move a stop into one
 of them.
 
+1.12 The DC set's ends clipped with every block drawn
+-----------------------------------------------------
+
+The extractions of the switch and the comparator add 3.1 and 6.1 fF of
+wiring to the load on each top plate that never switches, which lowers
+alpha to 0.939 at tt and 0.934 at ff_hot (model_agree in the CI run of
+cf1c9ef). The span of codes 0 to 1023 shrank to about 1.50 Vpp at ff_hot,
+so the DC set's ends at -0.75 and +0.75 V converted to codes 0 and 1023.
+The line through the end codes then bent, and max_dev_lsb at ff_hot rose
+from 0.50 to 2.28 LSB, against a limit of 3, with no change in the
+converter's linearity. The seven even levels now run from -0.72 to +0.72 V
+in steps of 0.24 V, about 20 codes inside the span at every corner, and the
+pairs around the decision-4 thresholds are placed for the new alpha
+(benches/dc_levels.py). The span figure comes from the same end codes, so it
+no longer counts clipped codes either.
+
 2. Conversion logic
 ===================
 

@@ -320,7 +320,7 @@ def steps_from_patterns(results_p, results_n):
 # back by 0.5 ns, where the latch starts to regenerate on a few millivolts,
 # so core_hold.sp takes its mean over those first 0.5 ns of each evaluation.
 #
-# The kick deck samples the DC set's top level, +0.75 V, and takes the
+# The kick deck samples +0.75 V, near the top of the span, and takes the
 # search as far as it goes on the P side: weights 1 to 7, 506 units, fall
 # one a cycle and bring the plates back within a few millivolts, at about
 # 25 mV of common mode. The evaluation after that gives the kick at that
