@@ -45,8 +45,9 @@ made on the blocks of commit 6c76ad8. The comparator's input pair (design
 note 4.10), the switch's power-down entry (note 3.10), the noise method and
 the step limits of core_settle and the converter decks have changed since,
 and the clocked figures that cmp_offset gave then (cmp_delay,
-cmp_reset_equal) now come from cmp_clock; the crossings were not run again
-on the present blocks.
+cmp_reset_equal) now come from cmp_clock. The comparator and the switch
+have since been drawn, and the converter's configuration simulates their
+extractions. The crossings were not run again on the present blocks.
 
 ==========================================  ====================  ====================  ==========  ========================
 Crossing                                    Bench                 Row                   Limit       Result

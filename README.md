@@ -57,16 +57,17 @@ each device's noise by the time that it acts on the decision.
 
 Every figure below comes from the sign-off part of one clean-clone CI run
 (`bash .ci/run`, which calls `signoff run signoff/descentsar.toml -j 8`) of
-commit e1638c6 (2026-12-26), at the three locked corners (tt: 1.2 V, 27 C;
+commit COMMIT (2026-12-26), at the three locked corners (tt: 1.2 V, 27 C;
 ss_cold: 1.14 V, -40 C; ff_hot: 1.26 V, 85 C), with five fixed-seed
 mismatch samples of the DC set at tt, twenty of the comparator and ten of
-the model at each corner. The converter rows (adc_dc, adc_range,
-adc_wake), dac_settle_time, core_settle_time and the model's block runs
-simulate the drawn cdac from its extraction (capacitance only, 36 driver
-devices and the wiring capacitors a side); the other blocks are their
-schematics with junction areas and estimated wire loads. signoff prints
-"on the schematic" for every row of the models configuration, also where
-the cdac in the run is the extracted one.
+the model at each corner. Every transistor row simulates the drawn blocks:
+the cdac sides, their drivers and the comparator from signoff's extraction
+(capacitance only), the switch from Magic's extraction with its isolated
+well's junction added (layout/extract.py, design note 5.6), and the kit's
+interface cells from the kit's own layout, extracted. Only the routes
+between the blocks keep their wire-load estimates in sar_core, because the
+core is not drawn as one piece yet. signoff therefore prints "met" without
+"on the schematic" for these rows.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -105,25 +106,42 @@ the cdac in the run is the extracted one.
 | hold_slack | at least 0 ns | 0.111 ns | fast corner | OpenROAD flow | met |
 | logic_power (reported) | none | 197 uW | fast corner, default activity (130 uW slow) | OpenROAD flow | reported |
 
-The gain error is the top-plate attenuation alpha, 0.945 at tt from the
-model's DAC steps. The top plate carries 1235 fF that switches and about 74 fF that does not:
-the comparator's input pair (about 33 fF), the route to it (an estimate of
-20 fF), the array's sheet and dummy ring (15.1 fF) and the switch (4.5 fF).
-The datasheet gives that table (section 4). With 512 units and the 0.8 V
-reference the codes span 2 alpha VREF, 1.51 to 1.53 Vpp, short of the
-1.6 Vpp of full scale, and 1.6 Vpp would need under 5 fF of load that never
-switches (design note 1.10). Inputs beyond the span convert to 0 or 1023,
-as adc_range shows at -0.8 V and +0.8 V. The drawn side is 6902 um2 with
-its dummy ring, bus channels and driver row; its 512 units take 3461 um2
-at their 2.6 um pitch, of which 677 um2 is MIM. `signoff run
-signoff/cdac.toml` (SIGNOFF PASS) checks the drawn array alone: DRC, LVS,
-extraction and the settling of its largest jump (4.25 ns at ss_cold), and
-the planted layout fault.
+The gain error is the top-plate attenuation alpha, 0.939 at tt from the
+model's DAC steps. The top plate carries 1235 fF that switches and about
+82 fF that does not: the comparator's input pair with its wiring (39.2 fF),
+the route to it (an estimate of 20 fF), the array's sheet and dummy ring
+(15.1 fF) and the switch with its wiring (7.6 fF). The datasheet gives that
+table (section 4). With 512 units and the 0.8 V reference the codes span
+2 alpha VREF, about 1.50 to 1.52 Vpp, short of the 1.6 Vpp of full scale,
+and 1.6 Vpp would need under 5 fF of load that never switches (design note
+1.10). Inputs beyond the span convert to 0 or 1023, as adc_range shows at
+-0.8 V and +0.8 V.
+
+Every leaf block is drawn by a short gdstk script in layout/ from the kit's
+PCells, and its own configuration checks DRC, LVS and one row on the block
+alone. The table below gives each block's size, the wiring capacitance that
+its extraction adds on the nets that set accuracy and speed, and the verdict
+of its configuration in the CI run named above.
+
+| Block | Size | Area | Extraction adds | Configuration and row | Verdict |
+|---|---|---|---|---|---|
+| cdac, one side | 32 by 16 units with a dummy ring, bus channels and driver row | 6902 um2 | 125.1 fF unit wiring to the bottom plates, 15.1 fF TOP to VSS | signoff/cdac.toml, cdac_settle_time | SIGNOFF PASS |
+| dac_driver, one finger | 3.60 x 10.90 um | 39.2 um2 | 1.3 fF on OUT | signoff/cdac.toml | SIGNOFF PASS |
+| comparator | 22.30 x 44.90 um | 1001 um2 | 11.0 fF on INP and INN, 23.1 and 22.9 fF on SP and SN, 17.4 fF on the tail | signoff/comparator.toml, cmp_offset_cm_layout (0.0375 mV, at most 0.3) | SIGNOFF PASS |
+| bootstrap_switch | 101.18 x 30.75 um | 3111 um2 | 2.1 fF on VOUT, 14.2 fF on the boosted gate, 11.2 fF on the bottom plate, and the isolated well's 100.2 fF junction | signoff/bootstrap_switch.toml, switch_track_error (0.374 mV, at most 0.8) | SIGNOFF PASS |
+
+The drawn cdac side's 512 units take 3461 um2 at their 2.6 um pitch, of
+which 677 um2 is MIM. The switch's isolated well needs a device that the
+sign-off command's LVS refuses and Magic does not extract, so the switch's
+schematic leaves it out and the converter runs take Magic's extraction with
+the well's junction added (layout/extract.py, design note 5.6); the item
+stays in signoff/pending with a reason that starts with 'tool:'.
 
 The blocks were run at the crossings of the specified ranges (fast and slow
 devices at 85 C and 1.14 V, fast at -40 C and 1.26 V, and devices against
-passives) on an earlier state of the comparator and switch; doc/crossings.rst
-holds that table and says what has changed since.
+passives) on an earlier state of the comparator and switch, from their
+schematics, before they were drawn; doc/crossings.rst holds that table and
+says what has changed since. It was not run again on the drawn blocks.
 
 The model takes the per-side steps and alpha, the comparator's offset
 against common mode and its noise (the weighted estimate of cmp_noise), the
@@ -148,9 +166,11 @@ folders of a sign-off run; the committed records and plots were made from
 the folders of the CI run named above (`make model-records
 MODEL_RUN=/tmp/ci/main/build/signoff/descentsar`). Every row not met and
 every part not built yet is listed in signoff/pending, which CI prints:
-switch_overstress and input_range_vpp (both out of reach) and the
-comparator topology (the full StrongARM drifted 7 to 18 mV, design note
-4.5, out of reach after three recorded sizings).
+switch_overstress and input_range_vpp (both out of reach), the comparator
+topology (the full StrongARM drifted 7 to 18 mV in three recorded sizings
+and 11 to 16 mV in a fourth, design note 4.5, out of reach), and the
+switch's isolation device, which the sign-off command cannot take (a
+'tool:' row, design note 5.6).
 
 doc/datasheet.rst is the macro's datasheet, doc/design_notes.rst keeps each
 design failure with its cause and fix, and doc/design_review.rst the review
@@ -177,7 +197,9 @@ Run the tests:
 
 Both make build/venv first and install into it what the scripts and tests
 import (requirements.txt: NumPy, pytest, gdstk and matplotlib). `make`
-also draws the DAC array into build/layout/cdac.gds. `make signoff` runs
+also draws every leaf block into build/layout/ (cdac, dac_driver,
+comparator and bootstrap_switch), and writes the switch's netlist from
+Magic's extraction with its isolated well (layout/extract.py). `make signoff` runs
 every bench at every corner, `make flow` takes sar_ctrl through the
 OpenROAD flow into build/flow (about 3 minutes on two threads),
 `make -j3 crossings` runs the block benches at
