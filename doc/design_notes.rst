@@ -1469,6 +1469,81 @@ ed6c377), against 0.125 mV on Magic's extraction alone through
 signoff/bootstrap_switch.toml, within its 0.8 mV. signoff/pending keeps the
 item with a reason that starts with 'tool:'.
 
+5.7 The drawn comparator's latch nodes cost delay and noise margin
+------------------------------------------------------------------
+
+The extraction of the drawn comparator adds 23.1 fF of wiring on SP,
+22.9 fF on SN and 17.4 fF on the tail. Against its schematic, cmp_delay
+rose from 2.33 to 2.918 ns at ss_cold and 85 C (at most 3 ns) and cmp_noise
+from 0.471 to 0.582 mV at ff_hot (at most 0.6 mV), in the CI run of
+cf1c9ef. Runs of the extraction with chosen wiring capacitors removed put
+2.395 ns on the delay with no SP and SN wiring and 1.964 ns with no wiring
+at all. SP to SN coupling costs about 0.040 ns per fF, since it counts
+twice while the latch regenerates, and capacitance from one latch node to a
+supply or the tail about 0.021 ns per fF.
+
+Seven routings were tried, each through cmp_clock at ss_cold, cmp_noise at
+ff_hot and the drift row of signoff/comparator.toml:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - SP, SN, tail (fF)
+     - Delay (ns)
+     - Noise (mV)
+     - Drift (mV)
+   * - present drawing
+     - 23.1, 22.9, 17.4
+     - 2.918
+     - 0.582
+     - 0.0375
+   * - supply strips of the pair rows into the gate channels
+     - 22.3, 22.1, 16.5
+     - 2.899
+     - 0.611
+     - 0.0625
+   * - and a 0.8 um pitch in the pair drain channels
+     - 21.0, 20.7, 13.8
+     - 2.877
+     - 0.612
+     - 0.0875
+   * - and the latch-node columns near the axis, stepping out to the buffers
+     - 19.5, 19.5, 14.2
+     - 2.871
+     - 0.624
+     - 0.0375
+   * - the step at 2 um, wider latch-gate pitch and drain-channel gap
+     - 19.9, 19.8, 14.4
+     - 2.890
+     - 0.608
+     - 0.0125
+   * - and the supply columns moved, pair pitch 1.0 um
+     - 19.0, 18.8, 13.3
+     - 2.934
+     - 0.721
+     - 0.0125
+   * - the step at 2 um with pair pitch 1.0 um alone
+     - 19.8, 19.7, 14.1
+     - 2.875
+     - 0.602
+     - 0.0125
+   * - the 0.8 um pitch without the step, wider margins to the supplies
+     - 20.3, 20.1, 13.9
+     - 2.878
+     - 0.586
+     - 0.0375
+
+Every routing cut the delay by 0.02 to 0.05 ns and raised the noise
+estimate. The estimate is taken at the comparator's own offset, which
+moved by about 0.25 mV for 0.1 fF of imbalance between SP and SN, and its
+pair and latch weights follow that offset, so it does not fall steadily as
+wiring is removed: on one routing, removing only the tail-gate wiring from
+its extraction raised it from 0.721 to 0.779 mV. The drawing was kept as it
+was, with both rows met at 3 % of their limits. A larger cut of the delay
+needs the latch-node capacitance of the devices themselves, which is a
+change of the comparator's sizing.
+
 6. Model
 ========
 
