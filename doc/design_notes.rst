@@ -1540,7 +1540,7 @@ moved by about 0.25 mV for 0.1 fF of imbalance between SP and SN, and its
 pair and latch weights follow that offset, so it does not fall steadily as
 wiring is removed: on one routing, removing only the tail-gate wiring from
 its extraction raised it from 0.721 to 0.779 mV. The drawing was kept as it
-was, with both rows met at 3 % of their limits. A larger cut of the delay
+was, with both rows met, each within 3 % of its limit. A larger cut of the delay
 needs the latch-node capacitance of the devices themselves, which is a
 change of the comparator's sizing.
 
