@@ -109,17 +109,18 @@ up to the ends of the specified range, gives code 0 or 1023: -0.8 V and
 +0.8 V convert to 0 and 1023 at every corner (bench adc_range).
 
 =========  =================  =============  ==========================
-Corner     Codes at +-0.75 V  Span           Input for codes 0 to 1023
+Corner     Codes at +-0.72 V  Span           Input for codes 0 to 1023
 =========  =================  =============  ==========================
-tt         6 and 1017         1.519 Vpp      -0.760 to +0.760 V
-ss_cold    9 and 1014         1.528 Vpp      -0.764 to +0.764 V
-ff_hot     3 and 1020         1.510 Vpp      -0.755 to +0.755 V
+tt         22 and 1001        1.506 Vpp      -0.753 to +0.753 V
+ss_cold    25 and 998         1.516 Vpp      -0.758 to +0.758 V
+ff_hot     18 and 1004        1.496 Vpp      -0.748 to +0.748 V
 =========  =================  =============  ==========================
 
 The span comes from adc_dc and the end codes at +-0.8 V from adc_range, in
 the CI run of section 5, and the loads of the switch and the comparator
 from top_load run at each corner with `signoff sim signoff/descentsar.toml
-top_load --corner C` on the same blocks. Three attempts to widen the span
+top_load --corner C` on the same blocks. The DC set's even levels end at
++-0.72 V, inside the span at every corner (design note 1.12). Three attempts to widen the span
 by raising alpha are recorded in doc/attempts/input_range_vpp_1.rst to
 _3.rst (design note 1.10).
 
@@ -131,44 +132,47 @@ charged from VDDA in every frame, so no stability or start-up run applies.
 =============================
 
 The table below gives the figures of the sign-off part of the clean-clone
-CI run of commit e1638c6 (2026-12-26, `signoff run signoff/descentsar.toml
+CI run of commit c9a2488 (2026-12-26, `signoff run signoff/descentsar.toml
 -j 8` inside `bash .ci/run`) unless a row names another run. Corners are tt
 (1.2 V, 27 C), ss_cold (1.14 V, -40 C, wcs passives) and ff_hot (1.26 V,
 85 C, bcs passives). Mismatch figures are the worst of fixed seeds.
-"Extracted" means the drawn cdac from its extraction (capacitance only)
-with the schematics of the other blocks.
+"Extracted" means every block from its drawing: the cdac sides, their
+drivers and the comparator from signoff's extraction (capacitance only),
+the switch from Magic's extraction with its well junction (section 6), and
+the kit's interface cells from their own layout.
 
 ================================  ==============  ===========================  ===========================
 Parameter                         Value           Corner and seed              Source
 ================================  ==============  ===========================  ===========================
-SNDR, -1 dBFS at 0.98 MHz         58.12 dB        tt                           model on extracted array
-SNDR, worst                       57.01 dB        ff_hot, sample 10 of 10      model on extracted array
-SFDR                              72.42 dB        tt (71.18 ff_hot)            model on extracted array
-ENOB, (SNDR - 1.76) / 6.02        9.36 bit        tt (9.18 worst)              model on extracted array
-DC set, largest code deviation    0.58 LSB        tt (0.50 ff_hot)             transistors, extracted
-DC set, with mismatch             0.93 LSB        tt, sample 5 of 5            transistors, extracted
-DNL, static                       -0.21 LSB       ff_hot (-0.19 tt)            model, noise off
-INL, static                       -0.37 LSB       ff_hot (-0.32 tt)            model, noise off
-Folds of the transfer, static     29 to 90, one   29 at tt and ss_cold, 90 at  model, noise off
-                                  code each       ff_hot, each over at most
-                                                  0.17 LSB of input
-Offset, untrimmed                 0 LSB           every corner (0 to -1        transistors, extracted
+SNDR, -1 dBFS at 0.98 MHz         57.27 dB        tt                           model on extracted blocks
+SNDR, worst                       56.21 dB        ff_hot, sample 1 of 10       model on extracted blocks
+SFDR                              74.28 dB        tt (69.58 ff_hot)            model on extracted blocks
+ENOB, (SNDR - 1.76) / 6.02        9.22 bit        tt (9.04 worst)              model on extracted blocks
+DC set, largest code deviation    0.83 LSB        tt (1.00 ff_hot)             transistors, extracted
+DC set, with mismatch             1.00 LSB        tt, sample 4 of 5            transistors, extracted
+DNL, static                       -0.22 LSB       ff_hot (-0.20 tt)            model, noise off
+INL, static                       -0.38 LSB       ff_hot (-0.32 tt)            model, noise off
+Folds of the transfer, static     29 to 127, one  29 at tt and ss_cold, 127    model, noise off
+                                  code each       at ff_hot, each over at
+                                                  most 0.18 LSB of input
+Offset, untrimmed                 0 LSB           every corner (-1 to +1.5     transistors, extracted
                                                   LSB over seeds)
-Gain error, untrimmed             5.31 %          tt (4.69 to 5.94 %)          transistors, extracted
-Input span onto codes 0 to 1023   1.519 Vpp       tt (1.510 ff_hot)            transistors, extracted
+Gain error, untrimmed             6.23 %          tt (5.58 to 6.99 %)          transistors, extracted
+Input span onto codes 0 to 1023   1.506 Vpp       tt (1.496 ff_hot)            transistors, extracted
 Codes at -0.8 V and +0.8 V        0 and 1023      every corner, section 4      transistors, extracted
-Analog power, VDDA and VREF       18.4 uW         tt (24.0 uW ff_hot)          transistors, extracted
+Analog power, VDDA and VREF       26.1 uW         tt (31.7 uW ff_hot)          transistors, extracted
 Logic power                       197 uW          fast corner, default          OpenROAD flow
                                                   activity
-Figure of merit (Walden)          14.0 fJ/step    tt, analog power only        model and transistors
-Power-down current                309 nA          ff_hot                       transistors, extracted
+Figure of merit (Walden)          21.9 fJ/step    tt, analog power only        model and transistors
+Power-down current                304 nA          ff_hot                       transistors, extracted
 Wake time to a good code          594 ns          every corner                 transistors, extracted
-Offset drift, 0.4 V to 0 V CM     0.888 mV        ff_hot, sample 1 of 20       schematic
-Comparator noise, estimate        0.471 mV rms    ff_hot (0.325 ss_cold)       schematic, weighted .noise
-Comparator decision time          2.33 ns         ss_cold at 85 C              schematic
+Offset drift, 0.4 V to 0 V CM     0.988 mV        ff_hot, sample 8 of 20       extracted comparator
+Comparator noise, estimate        0.582 mV rms    ff_hot (0.425 ss_cold)       extracted, weighted .noise
+Comparator decision time          2.92 ns         ss_cold at 85 C              extracted comparator
+Comparator energy a decision      1.03 pJ         tt (1.32 pJ ff_hot)          extracted comparator
 Largest DAC jump settling         4.25 ns         ss_cold                      extracted
-Every jump of the core settled    6.56 ns         ss_cold                      extracted
-Switch overstress                 1.085 VDDA      ff_hot                       schematic, above 1 VDDA
+Every jump of the core settled    6.57 ns         ss_cold                      extracted
+Switch overstress                 1.083 VDDA      ss_cold                      extracted, above 1 VDDA
 Area of one drawn DAC side        6902 um2        drawn                        layout
 Setup and hold slack, 32 MHz      6.81, 0.111 ns  slow and fast, 5 % derate    OpenROAD flow
 ================================  ==============  ===========================  ===========================
@@ -178,20 +182,22 @@ sample rate. DNL and INL are those of the model's static transfer (noise
 off) from a ramp of 1024 points an LSB, endpoint method
 (doc/model_records.rst, `make model-records` on the run folders of the same
 run). The static transfer is not strictly monotonic: the code falls back
-by one code at 29 places of the ramp at tt and at ss_cold and at 90 at
-ff_hot, each over at most 0.17 LSB of input (0.16 at tt, 0.15 at ss_cold,
-0.17 at ff_hot), and no code is missing. The model's block runs changed
-between the CI runs of 4235dae and e1638c6 (design note 6.5): the kick at
-tt moved by 3.5 %, and the folds at ff_hot went from 29 to 90. The model agrees with the transistors on the DC set within
-1 LSB at every corner. It takes the comparator's kick from a block run of
-its own: the kick lifts a top plate less when more of its bottom plates are
-pulled to VSS, so near full scale it adds 2.8 mV at tt to the comparator's
-input (2.9 mV at ss_cold, 2.4 mV at ff_hot; design notes 4.9 and 6.4).
-switch_overstress is out of reach after three recorded attempts (design
-note 3.8); raising PD during tracking, which the bench includes, is mended
-(design note 3.10). The input span and the codes at -0.8 V and +0.8 V come
-from the runs named in section 4, and the span is out of reach of the
-specified 1.6 Vpp after three recorded attempts (design note 1.10).
+by one code at 29 places of the ramp at tt and at ss_cold and at 127 at
+ff_hot, each over at most 0.18 LSB of input (0.170 at tt, 0.177 at
+ss_cold, 0.180 at ff_hot), and no code is missing. The folds at ff_hot went
+from 90 in the CI run of e1638c6 to 127 with the drawn blocks. The model
+agrees with the transistors on the DC set within 1 LSB at every corner. It
+takes the comparator's kick from a block run of its own: the kick lifts a
+top plate less when more of its bottom plates are pulled to VSS, so near
+full scale it adds 2.6 mV at tt to the comparator's input (2.5 mV at
+ss_cold, 2.4 mV at ff_hot; design notes 4.9 and 6.4). The drawn blocks cost
+the comparator's delay and noise most of their margin, and the analog power
+rose from 18.4 to 26.1 uW at tt with the comparator's wiring (design note
+5.7). switch_overstress is out of reach after three recorded attempts
+(design note 3.8); raising PD during tracking, which the bench includes, is
+mended (design note 3.10). The input span and the codes at -0.8 V and
++0.8 V come from the runs named in section 4, and the span is out of reach
+of the specified 1.6 Vpp after three recorded attempts (design note 1.10).
 
 6. Layout
 =========

@@ -1544,6 +1544,40 @@ was, with both rows met, each within 3 % of its limit. A larger cut of the delay
 needs the latch-node capacitance of the devices themselves, which is a
 change of the comparator's sizing.
 
+5.8 What the drawings add
+-------------------------
+
+The blocks' areas and the wiring capacitance that each extraction adds on
+the top plates and the latch nodes, with their effect on the top-plate
+load that never switches (Cp, datasheet section 4), are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Extraction adds
+     - Top-plate load, schematic to drawn
+   * - cdac, one side
+     - 6902 um2
+     - 125.1 fF unit wiring (switched), 15.1 fF TOP to VSS
+     - 15.1 fF (sheet and ring)
+   * - dac_driver, one finger
+     - 39.2 um2
+     - 1.3 fF on OUT
+     - none
+   * - comparator
+     - 1001 um2
+     - 11.0 fF on INP and INN, 23.1 and 22.9 fF on SP and SN, 17.4 fF on the tail
+     - 33.1 to 39.2 fF
+   * - bootstrap_switch
+     - 3111 um2
+     - 2.1 fF on VOUT, 14.2 fF on the boosted gate, 11.2 fF on the bottom plate, 100.2 fF well junction
+     - 4.5 to 7.6 fF
+
+Cp rose from 73.0 to 82.1 fF and alpha from 0.945 to 0.939 at tt, which
+narrowed the span of codes 0 to 1023 by about 0.013 Vpp (note 1.12).
+
 6. Model
 ========
 

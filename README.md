@@ -8,7 +8,7 @@ into the 10-bit code, which corrects the decision errors that the redundancy
 covers. It runs from a 32 MHz clock and a 0.8 V reference on 1.14 to 1.26 V,
 from -40 to 85 C. Full scale is 1.6 Vpp differential at 0.4 V common mode
 (1 LSB = 1.5625 mV); the span that maps onto codes 0 to 1023 is about
-1.52 Vpp, and inputs beyond it give code 0 or 1023 (doc/datasheet.rst,
+1.51 Vpp, and inputs beyond it give code 0 or 1023 (doc/datasheet.rst,
 section 4).
 
 ## 1. Block diagram
@@ -57,7 +57,7 @@ each device's noise by the time that it acts on the decision.
 
 Every figure below comes from the sign-off part of one clean-clone CI run
 (`bash .ci/run`, which calls `signoff run signoff/descentsar.toml -j 8`) of
-commit COMMIT (2026-12-26), at the three locked corners (tt: 1.2 V, 27 C;
+commit c9a2488 (2026-12-26), at the three locked corners (tt: 1.2 V, 27 C;
 ss_cold: 1.14 V, -40 C; ff_hot: 1.26 V, 85 C), with five fixed-seed
 mismatch samples of the DC set at tt, twenty of the comparator and ten of
 the model at each corner. Every transistor row simulates the drawn blocks:
@@ -71,33 +71,33 @@ core is not drawn as one piece yet. signoff therefore prints "met" without
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| convert_tt, DC set at typical (adc_dc.max_dev_lsb) | at most 3 LSB | 0.58 LSB | tt | extracted array | met |
-| dc_linearity, DC set at every corner | at most 3 LSB | 0.58 LSB | tt (0.58 ss_cold, 0.50 ff_hot) | extracted array | met |
-| dc_linearity_mismatch, five seeds | at most 3 LSB | 0.93 LSB | tt sample 5 | extracted array | met |
-| power, VDDA and VREF at 2 MS/s (adc_dc.power_uw) | at most 40 uW | 18.4 uW | tt (16.2 ss_cold, 24.0 ff_hot) | extracted array | met |
-| pd_current, VDDA and VREF in power-down (adc_wake.ipd_na) | at most 500 nA | 309 nA | ff_hot | extracted array | met |
-| wake_time, release to the first code within 3 LSB | at most 1000 ns | 594 ns | every corner | extracted array | met |
-| wake_one_period (stretch) | at most 500 ns | 594 ns | every corner | extracted array | missed, gates nothing |
-| input_range_vpp, span of codes 0 to 1023 from the DC set's end codes | at least 1.6 Vpp | 1.510 Vpp | ff_hot (1.519 tt, 1.528 ss_cold) | extracted array | missed, out of reach after three recorded attempts |
-| over_range_codes, frames at -0.8 V and +0.8 V not at code 0 and 1023 | 0 | 0 | every corner | extracted array | met |
-| cmp_offset_cm, offset change from 0.4 V to 0 V common mode, 20 seeds | at most 1.2 mV | 0.888 mV | ff_hot sample 1 | schematic | met |
-| cmp_offset_cm_3sigma (stretch) | at most 1.2 mV | 0.680 mV | tt | schematic | met |
-| cmp_reset_equal, reset phases with OUTP equal to OUTN | 0 | 0 | every corner | schematic | met |
-| cmp_noise, input-referred noise, weighted estimate from .noise | at most 0.6 mV rms | 0.471 mV | ff_hot (0.325 ss_cold) | schematic | met; target 0.45 mV not reached at ff_hot |
-| cmp_delay, 0.16 mV input, -40 C and 85 C | at most 3 ns | 2.33 ns | ss_cold at 85 C | schematic | met |
+| convert_tt, DC set at typical (adc_dc.max_dev_lsb) | at most 3 LSB | 0.83 LSB | tt | every block extracted | met |
+| dc_linearity, DC set at every corner | at most 3 LSB | 1.00 LSB | ff_hot (0.83 tt, 0.77 ss_cold) | every block extracted | met |
+| dc_linearity_mismatch, five seeds | at most 3 LSB | 1.00 LSB | tt sample 4 | every block extracted | met |
+| power, VDDA and VREF at 2 MS/s (adc_dc.power_uw) | at most 40 uW | 26.1 uW | tt (23.7 ss_cold, 31.7 ff_hot) | every block extracted | met |
+| pd_current, VDDA and VREF in power-down (adc_wake.ipd_na) | at most 500 nA | 304 nA | ff_hot | every block extracted | met |
+| wake_time, release to the first code within 3 LSB | at most 1000 ns | 594 ns | every corner | every block extracted | met |
+| wake_one_period (stretch) | at most 500 ns | 594 ns | every corner | every block extracted | missed, gates nothing |
+| input_range_vpp, span of codes 0 to 1023 from the DC set's end codes | at least 1.6 Vpp | 1.496 Vpp | ff_hot (1.506 tt, 1.516 ss_cold) | every block extracted | missed, out of reach after three recorded attempts |
+| over_range_codes, frames at -0.8 V and +0.8 V not at code 0 and 1023 | 0 | 0 | every corner | every block extracted | met |
+| cmp_offset_cm, offset change from 0.4 V to 0 V common mode, 20 seeds | at most 1.2 mV | 0.988 mV | ff_hot sample 8 | extracted comparator | met |
+| cmp_offset_cm_3sigma (stretch) | at most 1.2 mV | 0.754 mV | tt | extracted comparator | met |
+| cmp_reset_equal, reset phases with OUTP equal to OUTN | 0 | 0 | every corner | extracted comparator | met |
+| cmp_noise, input-referred noise, weighted estimate from .noise at the comparator's own offset | at most 0.6 mV rms | 0.582 mV | ff_hot (0.508 tt, 0.425 ss_cold) | extracted comparator | met, 3 % under the limit (design note 5.7) |
+| cmp_delay, 0.16 mV input, -40 C and 85 C | at most 3 ns | 2.92 ns | ss_cold at 85 C | extracted comparator | met, 3 % under the limit (design note 5.7) |
 | dac_settle_time, largest jump to 0.25 LSB, VREF included | at most 15.6 ns | 4.25 ns | ss_cold | extracted array | met |
-| core_settle_time, every jump of sar_core in hold | at most 15.6 ns | 6.56 ns | ss_cold | extracted array | met |
-| switch_track_error, held differential error of the switch pair | at most 0.8 mV | 0.371 mV | ff_hot | schematic | met |
-| switch_hold_leak, VIN 0.8 V, top plate 0 V | at most 1 nA | 0.086 nA | ff_hot | schematic | met |
-| switch_pd_current, the pair in power-down | at most 120 nA | 85.3 nA | ff_hot | schematic | met |
-| switch_overstress, largest voltage across two device terminals, PD raised in tracking included | at most 1 VDDA | 1.085 VDDA | ff_hot | schematic | missed, out of reach after three recorded attempts |
-| offset (untrimmed, reported) | none | 0 LSB | every corner (0 to -1 LSB over the seeds) | extracted array | reported |
-| gain_error (untrimmed, reported) | none | 5.31 % | tt (4.69 % ss_cold, 5.94 % ff_hot) | extracted array | reported |
+| core_settle_time, every jump of sar_core in hold | at most 15.6 ns | 6.57 ns | ss_cold | every block extracted | met |
+| switch_track_error, held differential error of the switch pair | at most 0.8 mV | 0.404 mV | ff_hot | drawn switches with their well junction | met |
+| switch_hold_leak, VIN 0.8 V, top plate 0 V | at most 1 nA | 0.086 nA | ff_hot | drawn switch with its well junction | met |
+| switch_pd_current, the pair in power-down | at most 120 nA | 85.3 nA | ff_hot | drawn switches with their well junction | met |
+| switch_overstress, largest voltage across two device terminals, PD raised in tracking included | at most 1 VDDA | 1.083 VDDA | ss_cold (1.066 tt, 1.059 ff_hot) | drawn switches with their well junction | missed, out of reach after three recorded attempts |
+| offset (untrimmed, reported) | none | 0 LSB | every corner (-1 to +1.5 LSB over the seeds) | every block extracted | reported |
+| gain_error (untrimmed, reported) | none | 6.23 % | tt (5.58 % ss_cold, 6.99 % ff_hot) | every block extracted | reported |
 | dac_area, one drawn cdac side (reported) | none | 6902 um2 | bounding box | drawn array | reported |
-| sndr_model, -1 dBFS at 0.98 MHz, ten seeds | at least 55 dB | 57.01 dB | ff_hot sample 10 (59.35 best) | model on the extracted array | met |
-| sndr_model_nominal, no samples | at least 55 dB | 57.53 dB | ff_hot (58.12 tt, 59.10 ss_cold) | model on the extracted array | met |
-| sfdr_model (stretch) | at least 70 dB | 71.18 dB | ff_hot (72.42 tt, 73.94 ss_cold) | model on the extracted array | met |
-| model_agreement, DC set codes against transistors | at most 2 LSB | 1 LSB | every corner | model against the extracted array | met |
+| sndr_model, -1 dBFS at 0.98 MHz, ten seeds | at least 55 dB | 56.21 dB | ff_hot sample 1 (58.32 best) | model on the extracted blocks | met |
+| sndr_model_nominal, no samples | at least 55 dB | 56.59 dB | ff_hot (57.27 tt, 57.92 ss_cold) | model on the extracted blocks | met |
+| sfdr_model (stretch) | at least 70 dB | 69.58 dB | ff_hot (74.28 tt, 71.91 ss_cold) | model on the extracted blocks | missed at ff_hot, gates nothing |
+| model_agreement, DC set codes against transistors | at most 2 LSB | 1 LSB | every corner | model against the extracted blocks | met |
 | dc_levels_placed, DC-set pairs that miss the model's decision-4 threshold | 0 | 0 | every corner | model | met |
 | logic_bench, failed checks of the self-checking testbench | 0 | 0 | 2593 frames | RTL in Icarus | met |
 | logic_reset, unknown outputs around 139 power-down points | 0 | 0 | | RTL in Icarus | met |
@@ -105,6 +105,15 @@ core is not drawn as one piece yet. signoff therefore prints "met" without
 | setup_slack, slow and fast corners, 5 % derate, 32 MHz | at least 0 ns | 6.81 ns | slow corner, output dp[3] | OpenROAD flow | met |
 | hold_slack | at least 0 ns | 0.111 ns | fast corner | OpenROAD flow | met |
 | logic_power (reported) | none | 197 uW | fast corner, default activity (130 uW slow) | OpenROAD flow | reported |
+
+The drawn blocks cost margin on several rows against their schematics (CI
+run of e1638c6): analog power rose from 18.4 to 26.1 uW at tt, mostly from
+the comparator's wiring, which raised its energy a decision from 0.67 to
+1.03 pJ; cmp_delay rose from 2.33 to 2.92 ns and cmp_noise from 0.471 to
+0.582 mV, and seven routings of the comparator that were tried to win them
+back are recorded in design note 5.7; the worst SNDR fell from 57.0 to
+56.2 dB and SFDR at ff_hot from 71.2 to 69.6 dB, below the stretch row's
+70 dB. switch_overstress improved from 1.085 to 1.083 VDDA.
 
 The gain error is the top-plate attenuation alpha, 0.939 at tt from the
 model's DAC steps. The top plate carries 1235 fF that switches and about
@@ -229,12 +238,21 @@ the machine during the run of 3a73dda; the later runs had it alone.
 | e1638c6 (VDDA through 1 mohm with 100 pF in the DAC-step runs) | 6236 + 53 s (105 core-minutes) | 15.2 min (signoff of descentsar 14.0 min) | SIGNOFF OPEN; cdac SIGNOFF PASS |
 | 066573d (documents only after e1638c6) | 6455 + 54 s (108 core-minutes) | 15.6 min (signoff of descentsar 14.4 min) | SIGNOFF OPEN; cdac SIGNOFF PASS |
 | aa17abe (a refactor of hold_deck after 066573d; same decks) | 6781 + 59 s (114 core-minutes) | 16.6 min (signoff of descentsar 15.4 min) | SIGNOFF OPEN; cdac SIGNOFF PASS |
+| cf1c9ef (every block drawn and extracted; comparator and switch configurations added) | 6523 + 73 s (110 core-minutes) | 17.4 min | SIGNOFF FAIL: fault pd_slip removed a probed net; cdac, comparator and bootstrap_switch SIGNOFF PASS |
+| c9a2488 (pd_slip mended, sampler deck at a 3e-14 C charge floor, DC set inside the span) | 6238 + 71 s (105 core-minutes) | 16.6 min (signoff of descentsar 13.7 min) | SIGNOFF OPEN; cdac, comparator and bootstrap_switch SIGNOFF PASS |
 
-The last three runs did the same work, the same decks and the same 48
-reused deck results, and took 105, 108 and 114 core-minutes, each bench
-about 5 % slower in the last. The aim of at most 110 core-minutes, which
-fits CI's 120 minutes on a 2-core machine, is therefore met on average
-but not in every run. Of the CPU, the eleven runs of the
+The runs of e1638c6, 066573d and aa17abe did the same work, the same decks
+and the same 48 reused deck results, and took 105, 108 and 114
+core-minutes, each bench about 5 % slower in the last. The extracted blocks
+made each converter run about 12 % slower (one adc_dc run at tt took 212 s
+of CPU against 189 s with the schematics of the switch and the comparator),
+and the comparator's and the switch's configurations added about
+1.5 core-minutes. The comparator offset deck's earlier clock edge (15 % less
+a search step, the same offsets on the 20 seeds at tt) and the sampler deck's
+charge floor (a sixth less a run) brought the run of c9a2488 to 105
+core-minutes. The aim of at most 110 core-minutes, which fits CI's 120
+minutes on a 2-core machine, is met in that run, with the same spread of
+about 5 % between runs of the same work. Of the CPU, the eleven runs of the
 DC set (adc_dc at three corners and five seeds, and model_agree at three
 corners) take about 240 s each, and the 33 runs of the model about 55 s of
 wall time each with their two decks at a time; the noise deck ran once a
