@@ -51,7 +51,7 @@ $(LAYOUT_BUILD)/dac_driver.gds $(LAYOUT_BUILD)/pcells/dac_driver/devices.list: l
 $(LAYOUT_BUILD)/comparator.gds $(LAYOUT_BUILD)/pcells/comparator/devices.list: blocks/comparator.sp
 $(LAYOUT_BUILD)/bootstrap_switch.gds $(LAYOUT_BUILD)/pcells/bootstrap_switch/devices.list: blocks/bootstrap_switch.sp
 
-$(LAYOUT_BUILD)/%.gds: $(LAYOUT_BUILD)/pcells/%/devices.txt layout/%.py layout/rules.py
+$(LAYOUT_BUILD)/%.gds: $(LAYOUT_BUILD)/pcells/%/devices.txt layout/%.py layout/common.py layout/rules.py
 	$(PYTHON) layout/$*.py --pcells $(LAYOUT_BUILD)/pcells/$* --out $@.part
 	$(PYTHON) layout/rules.py $@.part
 	mv $@.part $@

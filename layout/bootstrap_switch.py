@@ -3,11 +3,12 @@
 # bootstrap_switch.py   bootstrapped sampling switch drawn with gdstk
 # =============================================================================
 
-import argparse
 import pathlib
 import re
 
 import gdstk
+
+from common import VIA, Drawing, grid, load_devices, main as run
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "blocks" / "bootstrap_switch.sp"
@@ -33,14 +34,11 @@ VIA4      = (66, 0)
 METAL5    = (67, 0)
 TOPVIA1   = (125, 0)
 TOPMETAL1 = (126, 0)
-PIN       = 2
-TEXT      = 25
 
 # -----------------------------------------------------------------------------
 # Floor plan (um)
 # -----------------------------------------------------------------------------
 PITCH        = 0.51     # Metal2 columns, one per device terminal
-VIA          = 0.19
 CAP          = 0.05     # via endcap enclosure
 COLUMN_WIDTH = 0.2
 TRACK_WIDTH  = 0.2
@@ -94,10 +92,6 @@ ISLAND_GAP = 3.5    # VDDA NWell to the NWell on top (NW.b1, NBL.d)
 WELL_GAP   = 4.5    # island nBuLay to the isolated well's nBuLay (NBL.c)
 THICK_GAP  = 0.6    # around the thick-oxide device (TGO.b)
 TAP_GAP    = 0.5    # island tap nBuLay to unrelated P+ (NBL.f)
-
-
-def grid(value):
-    return round(value / 0.005) * 0.005
 
 
 # -----------------------------------------------------------------------------
@@ -157,19 +151,6 @@ def pcell_list():
     return rows
 
 
-def load_devices(library, folder):
-    devices = {}
-    for name, _, _ in pcell_list():
-        path = pathlib.Path(folder) / f"{name}.gds"
-        source = gdstk.read_gds(str(path))
-        cells = [cell for cell in source.cells if cell.name == name]
-        if not cells:
-            raise SystemExit(f"bootstrap_switch.py: {path} has no cell {name}")
-        library.add(cells[0])
-        devices[name] = cells[0]
-    return devices
-
-
 def boxes(cell, layer):
     """Distinct bounding boxes of one layer in a device cell, left to right."""
     found = {tuple(round(v, 4) for corner in p.bounding_box() for v in corner)
@@ -188,36 +169,6 @@ class Shape:
         self.right = max(b[2] for b in active)
         self.strips = boxes(cell, METAL1)
         self.fingers = boxes(cell, GATPOLY)
-
-
-# -----------------------------------------------------------------------------
-# Drawing helpers
-# -----------------------------------------------------------------------------
-class Drawing:
-    def __init__(self, cell):
-        self.cell = cell
-
-    def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((grid(x0), grid(x1)))
-        y0, y1 = sorted((grid(y0), grid(y1)))
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-    def centred(self, layer, x, y, width, height):
-        self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-    def via(self, layer, x, y):
-        self.centred(layer, x, y, VIA, VIA)
-
-    def place(self, device, x, y):
-        self.cell.add(gdstk.Reference(device, (grid(x), grid(y))))
-
-    def pin(self, layer, name, x0, y0, x1, y1):
-        self.box((layer[0], PIN), x0, y0, x1, y1)
-        self.cell.add(gdstk.Label(name, (grid((x0 + x1) / 2), grid((y0 + y1) / 2)),
-                                  layer=layer[0], texttype=PIN))
-
-    def name(self, layer, text, x, y):
-        self.cell.add(gdstk.Label(text, (grid(x), grid(y)), layer=layer[0], texttype=TEXT))
 
 
 # -----------------------------------------------------------------------------
@@ -491,7 +442,7 @@ def draw_boost(drawing, boost, x, y):
 # -----------------------------------------------------------------------------
 def draw(devices_folder, out):
     library = gdstk.Library("descentsar", unit=1e-6, precision=1e-9)
-    cells = load_devices(library, devices_folder)
+    cells = load_devices(library, devices_folder, [row[0] for row in pcell_list()])
     top = library.new_cell(CELL)
     drawing = Drawing(top)
     schematic = read_schematic()
@@ -589,19 +540,7 @@ def draw(devices_folder, out):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw the bootstrapped sampling switch.")
-    parser.add_argument("--pcell-list", action="store_true",
-                        help="print name, PCell and parameters of each device cell")
-    parser.add_argument("--pcells", help="folder of the device GDS files")
-    parser.add_argument("--out", help="GDS to write")
-    args = parser.parse_args()
-    if args.pcell_list:
-        for row in pcell_list():
-            print(*row)
-        return
-    if not (args.pcells and args.out):
-        parser.error("--pcells and --out are needed to draw")
-    draw(args.pcells, args.out)
+    run("Draw the bootstrapped sampling switch.", pcell_list, draw)
 
 
 if __name__ == "__main__":

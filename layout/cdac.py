@@ -3,11 +3,12 @@
 # cdac.py   one cdac side drawn with gdstk
 # =============================================================================
 
-import argparse
 import importlib.util
 import pathlib
 
 import gdstk
+
+from common import VIA, Drawing, grid, load_devices, main as run
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -40,8 +41,6 @@ VIA4      = (66, 0)
 METAL5    = (67, 0)
 TOPVIA1   = (125, 0)
 TOPMETAL1 = (126, 0)
-PIN       = 2
-TEXT      = 25
 
 # -----------------------------------------------------------------------------
 # Floor plan (um)
@@ -57,7 +56,6 @@ TRACK_PITCH   = 0.41
 TRACK_WIDTH   = 0.2
 TRACK_FIRST   = -0.66    # lowest track, from the unit centre
 SKIRT         = (-0.86, 1.5)   # Metal4 under a unit, from its centre, in x and in y
-VIA           = 0.19
 CAP           = 0.05     # via endcap enclosure
 BUS_PITCH     = 0.55
 BUS_WIDTH     = 0.3
@@ -65,10 +63,6 @@ BUS_MARGIN    = 0.75
 SUPPLY_WIDTH  = 0.38
 DRIVER_SLOT   = 8.0
 FINGER_PITCH  = 0.51
-
-
-def grid(value):
-    return round(value / 0.005) * 0.005
 
 
 # -----------------------------------------------------------------------------
@@ -175,49 +169,6 @@ def active_width(fingers):
 def tap_width(active):
     # an ntap1 under 1 um breaks NBL.a
     return max(1.0, active)
-
-
-# -----------------------------------------------------------------------------
-# Drawing helpers
-# -----------------------------------------------------------------------------
-class Drawing:
-    def __init__(self, cell):
-        self.cell = cell
-
-    def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((grid(x0), grid(x1)))
-        y0, y1 = sorted((grid(y0), grid(y1)))
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-    def centred(self, layer, x, y, width, height):
-        self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-    def via(self, layer, x, y):
-        self.centred(layer, x, y, VIA, VIA)
-
-    def place(self, device, x, y):
-        self.cell.add(gdstk.Reference(device, (grid(x), grid(y))))
-
-    def pin(self, layer, name, x0, y0, x1, y1):
-        self.box((layer[0], PIN), x0, y0, x1, y1)
-        self.cell.add(gdstk.Label(name, (grid((x0 + x1) / 2), grid((y0 + y1) / 2)),
-                                  layer=layer[0], texttype=PIN))
-
-    def name(self, layer, text, x, y):
-        self.cell.add(gdstk.Label(text, (grid(x), grid(y)), layer=layer[0], texttype=TEXT))
-
-
-def load_devices(library, folder):
-    devices = {}
-    for name, _, _ in pcell_list():
-        path = pathlib.Path(folder) / f"{name}.gds"
-        source = gdstk.read_gds(str(path))
-        cells = [cell for cell in source.cells if cell.name == name]
-        if not cells:
-            raise SystemExit(f"cdac.py: {path} has no cell {name}")
-        library.add(cells[0])
-        devices[name] = cells[0]
-    return devices
 
 
 # -----------------------------------------------------------------------------
@@ -387,7 +338,7 @@ def side_buses(nets):
 
 def draw(devices_folder, out):
     library = gdstk.Library("descentsar", unit=1e-6, precision=1e-9)
-    devices = load_devices(library, devices_folder)
+    devices = load_devices(library, devices_folder, [row[0] for row in pcell_list()])
     top = library.new_cell("cdac")
     drawing = Drawing(top)
 
@@ -483,19 +434,7 @@ def draw(devices_folder, out):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw one cdac side.")
-    parser.add_argument("--pcell-list", action="store_true",
-                        help="print name, PCell and parameters of each device cell")
-    parser.add_argument("--pcells", help="folder of the device GDS files")
-    parser.add_argument("--out", help="GDS to write")
-    args = parser.parse_args()
-    if args.pcell_list:
-        for row in pcell_list():
-            print(*row)
-        return
-    if not (args.pcells and args.out):
-        parser.error("--pcells and --out are needed to draw")
-    draw(args.pcells, args.out)
+    run("Draw one cdac side.", pcell_list, draw)
 
 
 if __name__ == "__main__":

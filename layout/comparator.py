@@ -3,10 +3,11 @@
 # comparator.py   dynamic comparator drawn with gdstk
 # =============================================================================
 
-import argparse
 import pathlib
 
 import gdstk
+
+from common import VIA, Drawing, grid, load_devices, main as run
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "blocks" / "comparator.sp"
@@ -24,7 +25,6 @@ METAL2  = (10, 0)
 VIA2    = (29, 0)
 METAL3  = (30, 0)
 NWELL   = (31, 0)
-PIN     = 2
 
 # -----------------------------------------------------------------------------
 # Dimensions (um)
@@ -33,7 +33,6 @@ GAP           = 0.4      # active to active in a row
 TAP_GAP       = 0.8
 STUB          = 0.16
 VIA_PAD       = (0.21, 0.29)
-VIA           = 0.19
 CONTACT       = 0.16
 CONTACT_RISE  = 0.35     # active edge to the gate contact
 POLY_PAD      = 0.3
@@ -75,10 +74,6 @@ SPLIT = {"latch_gates_1": ("CLKB",)}
 # The tail is drawn as two fingers about a shared drain, so it is its own
 # mirror image in the middle of the pair. LVS merges the fingers.
 FINGERS = {"XMT": 2}
-
-
-def grid(value):
-    return round(value / 0.005) * 0.005
 
 
 # -----------------------------------------------------------------------------
@@ -216,39 +211,6 @@ class Geometry:
             self.implant = (min(b[0] for b in implant), min(b[1] for b in implant),
                             max(b[2] for b in implant), max(b[3] for b in implant))
         (self.x0, self.y0), (self.x1, self.y1) = cell.bounding_box()
-
-
-def load_devices(library, folder):
-    devices = {}
-    for name, _, _ in pcell_list():
-        path = pathlib.Path(folder) / f"{name}.gds"
-        cells = [cell for cell in gdstk.read_gds(str(path)).cells if cell.name == name]
-        if not cells:
-            raise SystemExit(f"comparator.py: {path} has no cell {name}")
-        library.add(cells[0])
-        devices[name] = cells[0]
-    return devices
-
-
-# -----------------------------------------------------------------------------
-# Drawing helpers
-# -----------------------------------------------------------------------------
-class Drawing:
-    def __init__(self, cell):
-        self.cell = cell
-
-    def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((grid(x0), grid(x1)))
-        y0, y1 = sorted((grid(y0), grid(y1)))
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-    def centred(self, layer, x, y, width, height):
-        self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-    def pin(self, layer, name, x0, y0, x1, y1):
-        self.box((layer[0], PIN), x0, y0, x1, y1)
-        self.cell.add(gdstk.Label(name, (grid((x0 + x1) / 2), grid((y0 + y1) / 2)),
-                                  layer=layer[0], texttype=PIN))
 
 
 # -----------------------------------------------------------------------------
@@ -552,7 +514,7 @@ def draw_stub(drawing, x, start, end):
 
 def draw(devices_folder, out):
     library = gdstk.Library("descentsar", unit=1e-6, precision=1e-9)
-    devices = load_devices(library, devices_folder)
+    devices = load_devices(library, devices_folder, [row[0] for row in pcell_list()])
     geometries = {name: Geometry(cell) for name, cell in devices.items()}
     top = library.new_cell("comparator")
     drawing = Drawing(top)
@@ -653,19 +615,7 @@ def draw(devices_folder, out):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw the comparator.")
-    parser.add_argument("--pcell-list", action="store_true",
-                        help="print name, PCell and parameters of each device cell")
-    parser.add_argument("--pcells", help="folder of the device GDS files")
-    parser.add_argument("--out", help="GDS to write")
-    args = parser.parse_args()
-    if args.pcell_list:
-        for row in pcell_list():
-            print(*row)
-        return
-    if not (args.pcells and args.out):
-        parser.error("--pcells and --out are needed to draw")
-    draw(args.pcells, args.out)
+    run("Draw the comparator.", pcell_list, draw)
 
 
 if __name__ == "__main__":

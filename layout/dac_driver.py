@@ -5,11 +5,12 @@
 # The cell is the driver that layout/cdac.py places under each small weight,
 # drawn by the same function, with its rails cut to its own width.
 
-import argparse
 import importlib.util
 import pathlib
 
 import gdstk
+
+from common import Drawing, load_devices, main as run
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -25,23 +26,11 @@ def pcell_list():
     return [row for row in cdac.pcell_list() if row[0].endswith(f"_f{FINGERS}")]
 
 
-def load_devices(library, folder):
-    devices = {}
-    for name, _, _ in pcell_list():
-        path = pathlib.Path(folder) / f"{name}.gds"
-        cells = [cell for cell in gdstk.read_gds(str(path)).cells if cell.name == name]
-        if not cells:
-            raise SystemExit(f"dac_driver.py: {path} has no cell {name}")
-        library.add(cells[0])
-        devices[name] = cells[0]
-    return devices
-
-
 def draw(devices_folder, out):
     library = gdstk.Library("descentsar", unit=1e-6, precision=1e-9)
-    devices = load_devices(library, devices_folder)
+    devices = load_devices(library, devices_folder, [row[0] for row in pcell_list()])
     top = library.new_cell("dac_driver")
-    drawing = cdac.Drawing(top)
+    drawing = Drawing(top)
 
     # inverter, output stub up to a Metal2 landing above the VREF rail
     active = max(cdac.active_width(FINGERS), cdac.tap_width(cdac.active_width(FINGERS)))
@@ -69,19 +58,7 @@ def draw(devices_folder, out):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw one bottom-plate driver.")
-    parser.add_argument("--pcell-list", action="store_true",
-                        help="print name, PCell and parameters of each device cell")
-    parser.add_argument("--pcells", help="folder of the device GDS files")
-    parser.add_argument("--out", help="GDS to write")
-    args = parser.parse_args()
-    if args.pcell_list:
-        for row in pcell_list():
-            print(*row)
-        return
-    if not (args.pcells and args.out):
-        parser.error("--pcells and --out are needed to draw")
-    draw(args.pcells, args.out)
+    run("Draw one bottom-plate driver.", pcell_list, draw)
 
 
 if __name__ == "__main__":
