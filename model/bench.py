@@ -141,10 +141,8 @@ FIGURE = re.compile(r"^\w+ = \S+$")
 
 
 def bench_cmp_noise(run):
-    path = blocks.ROOT / "benches/cmp_noise.sp"
-    devices = blocks.comparator_devices(run.netlist)
-    control = blocks.named_control(blocks.control_section(path), devices)
-    text = blocks.bench_deck(run, path, "cmp_noise: comparator input noise, devices named by this run's netlist",
+    control, devices = blocks.noise_control(run)
+    text = blocks.bench_deck(run, blocks.NOISE, "cmp_noise: comparator input noise, devices named by this run's netlist",
                              {}, control=control)
     blocks.run_deck_once(run.folder, "cmp_noise", text)
     for group, names in devices.items():

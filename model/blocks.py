@@ -512,15 +512,24 @@ def named_control(control, devices):
     return control
 
 
+NOISE = ROOT / "benches/cmp_noise.sp"
+
+
+def noise_control(run):
+    """The noise deck's control section with the devices of this run's
+    netlist, and those devices by group."""
+    devices = comparator_devices(run.netlist)
+    return named_control(control_section(NOISE), devices), devices
+
+
 def noise_deck(run):
-    path = ROOT / "benches/cmp_noise.sp"
-    control = named_control(control_section(path), comparator_devices(run.netlist))
+    control, _ = noise_control(run)
     control = control.replace('echo "noise_cm04_mv = $&noise04_mv"', 'echo "result noise_cm04_mv $&noise04_mv"')
     control = control.replace('echo "noise_cm0_mv = $&noise0_mv"', 'echo "result noise_cm0_mv $&noise0_mv"')
     control = control.replace('echo "op_failures = $&bad"', 'echo "result op_failures $&bad"')
     if control.count("echo \"result ") != 3:
         raise BlockError("benches/cmp_noise.sp no longer prints noise_cm04_mv, noise_cm0_mv and op_failures")
-    return bench_deck(run, path, "model: comparator noise from .noise", {},
+    return bench_deck(run, NOISE, "model: comparator noise from .noise", {},
                       header=run.nominal_header(), control=control)
 
 
