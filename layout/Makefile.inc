@@ -13,7 +13,7 @@ LAYOUT_BLOCKS := cdac dac_driver comparator bootstrap_switch
 LAYOUT_GDS    := $(LAYOUT_BLOCKS:%=$(LAYOUT_BUILD)/%.gds)
 LAYOUT_PLOT   := $(LAYOUT_BLOCKS:%=doc/%_layout.png)
 
-# Drawn blocks whose netlist needs a device that Magic leaves out
+# Drawn blocks whose netlist needs what Magic leaves out (an isolated well)
 LAYOUT_NETLISTS := $(LAYOUT_BUILD)/bootstrap_switch.spice
 
 .PHONY: layout layout-plot

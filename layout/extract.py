@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# extract.py   flat Magic extraction with devices Magic leaves out
+# extract.py   flat Magic extraction with isolated-well junctions added
 # =============================================================================
 # Magic's IHP rules give an isolated p-well neither a device nor its junction
 # capacitance, so the netlist of a cell that holds one is Magic's flat
