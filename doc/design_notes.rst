@@ -534,8 +534,10 @@ so the DC set's ends at -0.75 and +0.75 V converted to codes 0 and 1023.
 The line through the end codes then bent, and max_dev_lsb at ff_hot rose
 from 0.50 to 2.28 LSB, against a limit of 3, with no change in the
 converter's linearity. The seven even levels now run from -0.72 to +0.72 V
-in steps of 0.24 V, about 20 codes inside the span at every corner, and the
-pairs around the decision-4 thresholds are placed for the new alpha
+in steps of 0.24 V, about 20 codes inside the span at every corner. The
+lower alpha had also moved the model's decision-4 thresholds at ff_hot to
+404.0 LSB, outside the pair placed for 0.948 (row dc_levels_placed gave 2 in
+the sign-off run of ed6c377), so the pairs are placed for 0.9405 now
 (benches/dc_levels.py). The span figure comes from the same end codes, so it
 no longer counts clipped codes either.
 
@@ -1372,6 +1374,11 @@ the driver row. The gate-contact Metal1 pad was 0.29 by 0.29 um, under the
 two-finger drivers covered a single drain, under the 0.144 um2 of M2.d, and
 is now at least 0.6 um long. The Via1 and Via2 pairs of the VSS drops were
 0.11 um apart (V1.b, V2.b) and are now 0.22 um apart.
+
+The one-finger driver drawn on its own (layout/dac_driver.py, with the
+same driver function) ends its output stub on a Metal2 pad above the VREF
+rail, where the array has its channel line. A pad of 0.3 by 0.4 um broke
+M2.d (0.144 um2) in signoff/cdac.toml's DRC, and it is now 0.3 by 0.5 um.
 
 5.2 The weights saw unequal top-plate coupling
 ----------------------------------------------
