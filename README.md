@@ -240,6 +240,7 @@ the machine during the run of 3a73dda; the later runs had it alone.
 | aa17abe (a refactor of hold_deck after 066573d; same decks) | 6781 + 59 s (114 core-minutes) | 16.6 min (signoff of descentsar 15.4 min) | SIGNOFF OPEN; cdac SIGNOFF PASS |
 | cf1c9ef (every block drawn and extracted; comparator and switch configurations added) | 6523 + 73 s (110 core-minutes) | 17.4 min | SIGNOFF FAIL: fault pd_slip removed a probed net; cdac, comparator and bootstrap_switch SIGNOFF PASS |
 | c9a2488 (pd_slip mended, sampler deck at a 3e-14 C charge floor, DC set inside the span) | 6238 + 71 s (105 core-minutes) | 16.6 min (signoff of descentsar 13.7 min) | SIGNOFF OPEN; cdac, comparator and bootstrap_switch SIGNOFF PASS |
+| 623bdf6 (shared layout helpers, same geometry; comments and pending only otherwise) | 6426 + 71 s (108 core-minutes) | 17.2 min | SIGNOFF OPEN; cdac, comparator and bootstrap_switch SIGNOFF PASS; switch_overstress 1.084 against 1.083 VDDA, the switch's capacitors written in another order by Magic |
 
 The runs of e1638c6, 066573d and aa17abe did the same work, the same decks
 and the same 48 reused deck results, and took 105, 108 and 114
@@ -250,9 +251,9 @@ and the comparator's and the switch's configurations added about
 1.5 core-minutes. The comparator offset deck's earlier clock edge (15 % less
 a search step, the same offsets on the 20 seeds at tt) and the sampler deck's
 charge floor (a sixth less a run) brought the run of c9a2488 to 105
-core-minutes. The aim of at most 110 core-minutes, which fits CI's 120
-minutes on a 2-core machine, is met in that run, with the same spread of
-about 5 % between runs of the same work. Of the CPU, the eleven runs of the
+core-minutes, and the run of 623bdf6 took 108. The aim of at most 110
+core-minutes, which fits CI's 120 minutes on a 2-core machine, is met in
+both, with the same spread of a few per cent between runs of the same work. Of the CPU, the eleven runs of the
 DC set (adc_dc at three corners and five seeds, and model_agree at three
 corners) take about 240 s each, and the 33 runs of the model about 55 s of
 wall time each with their two decks at a time; the noise deck ran once a
